@@ -1,0 +1,76 @@
+Panif headroom: operating point with the DAC code forced to 0 and to 63
+.include spice/panif.spice
+
+* Supply
+vsupply vdd 0 {vdd}
+
+* Ports idle: LO and RF through 50 ohm, comparator clock low
+rlop lo_p 0 50
+rlon lo_n 0 50
+rrf rf_in 0 50
+vclock cmp_clk 0 0
+
+* Code inputs, set by the control section
+vcode5 code5 0 0
+vcode4 code4 0 0
+vcode3 code3 0 0
+vcode2 code2 0 0
+vcode1 code1 0 0
+vcode0 code0 0 0
+
+xcore vdd 0 rf_in lo_p lo_n if_p if_n cmp_clk cmp_out code5 code4 code3 code2 code1 code0 panif_core
+
+* IF loads
+cifp if_p 0 1p
+cifn if_n 0 1p
+
+.control
+set num_threads=1
+let worst = 10
+set worstat = none
+op
+let supply = v(vdd)
+set supply = $&supply
+
+* Check the signal path, the tails and the conducting DAC cells at each code end
+foreach code 0 63
+  if $code = 0
+    let level = 0
+    set switch = 7
+  else
+    let level = $supply
+    set switch = 6
+  end
+  alter vcode5 dc = $&level
+  alter vcode4 dc = $&level
+  alter vcode3 dc = $&level
+  alter vcode2 dc = $&level
+  alter vcode1 dc = $&level
+  alter vcode0 dc = $&level
+  op
+  let common = (v(if_p) + v(if_n)) / 2
+  let differential = (v(if_p) - v(if_n)) * 1000
+  echo "if_cm{$code}_v = $&common"
+  echo "if_diff{$code}_mv = $&differential"
+  set devices = ( xcore.xmix.xm1 xcore.xmix.xm2 xcore.xmix.xm3 )
+  set devices = ( $devices xcore.xif.xm1 xcore.xif.xm2 xcore.xif.xm3 xcore.xif.xm4 xcore.xif.xm5 xcore.xif.xm6 )
+  set devices = ( $devices xcore.xlo.xm1 xcore.xlo.xm2 xcore.xlo.xm3 )
+  foreach bit 0 1 2 3 4 5
+    set devices = ( $devices xcore.xdac.xmu{$bit}_0 xcore.xdac.xm{$bit}{$switch} )
+  end
+  foreach device $devices
+    set vds = @m.{$device}.msky130_fd_pr__nfet_01v8[vds]
+    set vdsat = @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+    let margin = $vds - $vdsat
+    if margin < worst
+      let worst = margin
+      set worstat = "$device at code $code"
+    end
+  end
+end
+
+let margin_mv = worst * 1000
+echo "least margin at $worstat"
+echo "margin_mv = $&margin_mv"
+.endc
+.end

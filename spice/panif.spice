@@ -1,0 +1,33 @@
+* Panif top level
+
+.include spice/coils.spice
+.include spice/cal_logic.spice
+
+* Analog front end with its coils, pad and bias
+.subckt panif_core vdd vss rf_in lo_p lo_n if_p if_n cmp_clk cmp_out
++ code5 code4 code3 code2 code1 code0
+
+* RF pad and ESD, estimated until a pad ring exists
+cpad rf_in vss 100f
+
+* Off-core coils, Q = 10 at 2.44 GHz
+xlg rf_in lna_in coil l=lg_value
+xls lna_src vss coil l=ls_value
+xld vdd lna_out coil l=ld_value
+
+xbias vdd vss ib_lna ib_lo ib_mix ib_if ib_dac bias
+xlna vdd vss lna_in lna_src lna_out ib_lna lna
+xlo vdd vss lo_p lo_n lo_buf_p lo_buf_n ib_lo lo_buffer
+xmix vdd vss lna_out lo_buf_p lo_buf_n mix_if_p mix_if_n ib_mix mixer
+xif vdd vss mix_if_p mix_if_n if_p if_n ib_if if_amp
+xdac vdd vss ib_dac code5 code4 code3 code2 code1 code0 if_p if_n dac
+xcmp vdd vss if_p if_n cmp_clk cmp_out cmp_out_n comparator
+.ends panif_core
+
+* Whole receiver: front end and offset search
+.subckt panif vdd vss rf_in lo_p lo_n clk rst_n cal_en cal_done if_p if_n
+xcore vdd vss rf_in lo_p lo_n if_p if_n cmp_clk cmp_out
++ code5 code4 code3 code2 code1 code0 panif_core
+xlogic vdd vss clk rst_n cal_en cmp_out code5 code4 code3 code2 code1 code0
++ cmp_clk cal_done cal_logic
+.ends panif

@@ -30,17 +30,12 @@ set num_threads=1
 let stop = ramp_end + 2n
 tran 20p $&stop
 
-* first decision for out_p on the ramp
-meas tran trip when v(out_p)=$&half rise=1 td=$&ramp_start
-let edge = first + floor((trip - first)/period)*period
-
-* trip point half a ramp step before that strobe
-let offset_mv = (-span + 2*span*(edge - period/2 - ramp_start)/(ramp_end - ramp_start))/1m
-
-* decision time at that strobe, where the overdrive is under one ramp step
-let delay_ns = (trip - edge)/1n
-print offset_mv
-print delay_ns
+* write the threshold, the timeline and the output for scripts/opmeas.py
+set numdgt=12
+print half first period span ramp_start ramp_end > comparator_parameters.txt
+set wr_singlescale
+set wr_vecnames
+wrdata comparator.dat out_p
 .endc
 
 .end

@@ -26,13 +26,16 @@ cifn if_n 0 1p
 
 .control
 set num_threads=1
-let worst = 10
-set worstat = none
 op
 let supply = v(vdd)
 set supply = $&supply
 
-* Check the signal path, the tails and the conducting DAC cells at each code end
+* Write one value a line, after its DAC code, for scripts/opmeas.py
+* Print the vectors themselves, because an echo of $& rounds to six digits and a failed let keeps its old value.
+set numdgt=12
+echo "* headroom operating points" > headroom.txt
+
+* Record the IF outputs, the signal path, the tails and the conducting DAC cells at each code end
 foreach code 0 63
   if $code = 0
     let level = 0
@@ -48,10 +51,10 @@ foreach code 0 63
   alter vcode1 dc = $&level
   alter vcode0 dc = $&level
   op
-  let common = (v(if_p) + v(if_n)) / 2
-  let differential = (v(if_p) - v(if_n)) * 1000
-  echo "if_cm{$code}_v = $&common"
-  echo "if_diff{$code}_mv = $&differential"
+  foreach net if_p if_n
+    echo -n "$code " >> headroom.txt
+    print v($net) >> headroom.txt
+  end
   set devices = ( xcore.xmix.xm1 xcore.xmix.xm2 xcore.xmix.xm3 )
   set devices = ( $devices xcore.xif.xm1 xcore.xif.xm2 xcore.xif.xm3 xcore.xif.xm4 xcore.xif.xm5 xcore.xif.xm6 )
   set devices = ( $devices xcore.xlo.xm1 xcore.xlo.xm2 xcore.xlo.xm3 )
@@ -59,18 +62,11 @@ foreach code 0 63
     set devices = ( $devices xcore.xdac.xmu{$bit}_0 xcore.xdac.xm{$bit}{$switch} )
   end
   foreach device $devices
-    set vds = @m.{$device}.msky130_fd_pr__nfet_01v8[vds]
-    set vdsat = @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
-    let margin = $vds - $vdsat
-    if margin < worst
-      let worst = margin
-      set worstat = "$device at code $code"
+    foreach quantity vds vdsat
+      echo -n "$code " >> headroom.txt
+      print @m.{$device}.msky130_fd_pr__nfet_01v8[{$quantity}] >> headroom.txt
     end
   end
 end
-
-let margin_mv = worst * 1000
-echo "least margin at $worstat"
-echo "margin_mv = $&margin_mv"
 .endc
 .end

@@ -31,17 +31,28 @@ cifn if_n 0 1p
 set num_threads=1
 op
 
-* drain current from the Ls coil, which carries only the input device's source current
-let id_ma = @r.xdut.xls.r1[i] / 1m
-echo "id_ma = $&id_ma"
+* take the drain current from the Ls coil, which carries only the input device's source current
+let drain = @r.xdut.xls.r1[i]
 
-* voltage gain from the RF pin to the LNA output
+* keep the RF pin and the LNA output for the gain
 ac lin 1 2.44e9 2.44e9
-let gain_db = db(v(xdut.lna_out) / v(rf_in))
-echo "gain_db = $&gain_db"
+let out_re = real(v(xdut.lna_out))
+let out_im = imag(v(xdut.lna_out))
+let in_re = real(v(rf_in))
+let in_im = imag(v(rf_in))
 
 noise v(xdut.lna_out) vrf lin 1 2.44e9 2.44e9
-let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
-echo "nf_db = $&nf_db"
+
+* gather the earlier results into the noise plot
+let drain = op1.drain
+let out_re = ac1.out_re
+let out_im = ac1.out_im
+let in_re = ac1.in_re
+let in_im = ac1.in_im
+
+* write one row into the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata lna_noise.dat inoise_spectrum drain out_re out_im in_re in_im
 .endc
 .end

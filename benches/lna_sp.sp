@@ -32,29 +32,19 @@ cifn if_n 0 1p
 set num_threads=1
 sp lin 991 0.1e9 10e9
 
-let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
-let mu = (1 - abs(s_1_1)^2) / (abs(s_2_2 - delta * conj(s_1_1)) + abs(s_1_2 * s_2_1))
-let s11db = db(s_1_1)
-let s21db = db(s_2_1)
+* split the two-port into real columns for scripts/lnameas.py
+let s11_re = real(s_1_1)
+let s11_im = imag(s_1_1)
+let s21_re = real(s_2_1)
+let s21_im = imag(s_2_1)
+let s12_re = real(s_1_2)
+let s12_im = imag(s_1_2)
+let s22_re = real(s_2_2)
+let s22_im = imag(s_2_2)
 
-* the drain tank seen from port 2 with port 1 terminated
-let zout = abs(50 * (1 + s_2_2) / (1 - s_2_2))
-
-meas sp s11_worst max s11db from=2.40e9 to=2.48e9
-meas sp mu_least min mu from=0.1e9 to=10e9
-meas sp s21_at find s21db at=2.442e9
-meas sp tank_peak max_at zout from=1e9 to=5e9
-
-* a peak on the edge of its window is no peak
-if tank_peak le 1.01e9 | tank_peak ge 4.99e9
-  echo "lna_sp: tank peak at the edge of 1 to 5 GHz"
-  unlet tank_peak
-end
-let tank_peak_ghz = tank_peak / 1e9
-
-echo "s11_db = $&s11_worst"
-echo "mu_min = $&mu_least"
-echo "tank_peak_ghz = $&tank_peak_ghz"
-echo "s21_db = $&s21_at"
+* write the sweep into the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata lna_sp.dat s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im
 .endc
 .end

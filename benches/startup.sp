@@ -30,33 +30,14 @@ cifn if_n 0 1p
 set num_threads=1
 tran 10n 20u uic
 
-* settle of the ib_dac output to 2% of its last value
-let iout = abs(@m.xdut.xbias.xm9.msky130_fd_pr__pfet_01v8[id])
-let last = length(time) - 1
-let final = iout[last]
+* write the supply and the bias currents for scripts/opmeas.py
 let supply = v(vdd)
-let t90 = vecmin(time + 1*(supply lt 0.9*supply[last]))
-let outside = abs(iout - final) gt 0.02*final
-let settled = vecmax(time*outside)
-let start_us = (settled - t90)/1u
-
-* a bias already settled when the supply reaches 90% counts as zero
-if start_us lt 0
-  let start_us = 0
-end
-
-* count a bias that never came up as the whole remaining window
-if final lt 5u
-  let start_us = (time[last] - t90)/1u
-end
-
-* injector and its pull-up after settling
-let leg = abs(@m.xdut.xbias.xm12.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xbias.xm10.msky130_fd_pr__pfet_01v8[id])
-let leg_ua = leg[last]/1u
-let ib_dac_ua = final/1u
-print ib_dac_ua
-print start_us
-print leg_ua
+let ib_dac = @m.xdut.xbias.xm9.msky130_fd_pr__pfet_01v8[id]
+let pullup = @m.xdut.xbias.xm10.msky130_fd_pr__pfet_01v8[id]
+let injector = @m.xdut.xbias.xm12.msky130_fd_pr__nfet_01v8[id]
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat supply ib_dac pullup injector
 .endc
 
 .end

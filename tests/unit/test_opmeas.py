@@ -1,0 +1,432 @@
+"""Tests of the start-up, headroom and comparator measurements"""
+
+import contextlib
+import io
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "scripts"))
+import opmeas  # noqa: E402
+
+VDD = 1.8
+
+# Start-up record
+RAMP = 1e-6
+BIAS_START = 1.2e-6
+TAU = 0.1e-6
+STOP = 20e-6
+
+# Comparator timeline, as in the deck
+FIRST = 5e-9
+PERIOD = 31.25e-9
+SPAN = 30e-3
+RAMP_START = FIRST + 1.5 * PERIOD
+RAMP_END = RAMP_START + 96 * PERIOD
+
+
+def write_table(path, columns, garble=None, drop=None):
+    names = [key for key in columns if key != drop]
+    table = np.column_stack([columns[key] for key in names])
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        for index, row in enumerate(table):
+            line = " ".join(f"{value:.10e}" for value in row)
+            if garble is not None and index == garble:
+                line = line.replace("e", "x", 1)
+            handle.write(line + "\n")
+    return path
+
+
+def run_main(argv, environment=None):
+    """Run the command line and return its exit code and output."""
+    saved = {name: os.environ.get(name) for name in ("SIGNOFF_DIR", "SIGNOFF_VDD")}
+    output = io.StringIO()
+    try:
+        for name in saved:
+            os.environ.pop(name, None)
+        os.environ.update(environment or {})
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
+            code = opmeas.main(argv)
+    finally:
+        for name, value in saved.items():
+            os.environ.pop(name, None)
+            if value is not None:
+                os.environ[name] = value
+    return code, output.getvalue()
+
+
+def startup_record(ramp=RAMP, start=BIAS_START, tau=TAU, current=20e-6, overshoot=0.0, step=1e-9, supply=VDD):
+    """Supply ramp from zero, then a first-order settle of ib_dac from its start time."""
+    time = np.arange(1, int(round(STOP / step)) + 1) * step
+    elapsed = np.clip(time - start, 0, None)
+    if overshoot:
+        output = np.where(time > start, current * (1 + overshoot * np.exp(-elapsed / tau)), 0.0)
+    else:
+        output = current * (1 - np.exp(-elapsed / tau))
+    return {
+        "time": time,
+        "supply": supply * np.clip(time / ramp, 0, 1),
+        "ib_dac": -output,
+        "pullup": -(2e-9 + 5e-6 * np.exp(-time / 1e-6)),
+        "injector": 3e-9 + 30e-6 * np.exp(-time / 1e-6),
+    }
+
+
+def headroom_lines(margins=None, nets=None, drop=(), extra=(), garble=None):
+    """Operating points as the deck prints them, every margin 300 mV unless given."""
+    margins = margins or {}
+    nets = nets or {0: (1.30, 1.22), 63: (1.21, 1.27)}
+    lines = ["* headroom operating points"]
+    for code in opmeas.CODES:
+        for net, value in zip(opmeas.NETS, nets[code]):
+            lines.append(f"{code} v({net}) = {value:.12e}")
+        for device in list(opmeas.headroom_devices(code)) + list(extra):
+            vdsat = 0.2
+            vds = vdsat + margins.get((code, device), 0.3)
+            for quantity, value in (("vds", vds), ("vdsat", vdsat)):
+                if (code, device, quantity) in drop or (code, device) in drop:
+                    continue
+                text = f"{value:.12e}"
+                if garble == (code, device, quantity):
+                    text = text.replace("e", "x", 1)
+                lines.append(f"{code} @m.{device}.{opmeas.MODEL}[{quantity}] = {text}")
+    return lines
+
+
+def comparator_record(offset, delay=0.54e-9, step=100e-12, rise=400e-12):
+    """Held output that rises after the first strobe whose ramp input exceeds the offset."""
+    time = np.arange(0, RAMP_END + 2e-9, step)
+    strobes = FIRST + PERIOD * np.arange(0, 100)
+    differential = -SPAN + 2 * SPAN * np.clip((strobes - RAMP_START) / (RAMP_END - RAMP_START), 0, 1)
+    decided = strobes[differential > offset]
+    decision = decided[0] + delay if decided.size else math.inf
+    return {"time": time, "out_p": VDD * np.clip((time - decision) / rise + 0.5, 0, 1)}
+
+
+def comparator_settings(drop=None, garble=None):
+    settings = {"half": VDD / 2, "first": FIRST, "period": PERIOD, "span": SPAN,
+                "ramp_start": RAMP_START, "ramp_end": RAMP_END}
+    lines = []
+    for name, value in settings.items():
+        if name == drop:
+            continue
+        text = f"{value:.12e}"
+        if name == garble:
+            text = text.replace("e", "x", 1)
+        lines.append(f"{name} = {text}")
+    return lines
+
+
+class Startup(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="opmeas")
+
+    def measure(self, **kwargs):
+        path = write_table(os.path.join(self.folder, "startup.dat"), startup_record(**kwargs))
+        return opmeas.startup(path, VDD)
+
+    def test_first_order_settle(self):
+        print("first-order settle: 2% after tau ln 50, counted from the supply at 90%")
+        figures = self.measure()
+        expected = BIAS_START + TAU * math.log(50) - 0.9 * RAMP
+        self.assertAlmostEqual(figures["start_us"], expected * 1e6, delta=0.003)
+        self.assertAlmostEqual(figures["ib_dac_ua"], 20.0, delta=1e-6)
+
+    def test_supply_time(self):
+        print("a supply ramp of 0.5 us reaches 90% at 0.45 us")
+        figures = self.measure(ramp=0.5e-6)
+        expected = BIAS_START + TAU * math.log(50) - 0.45e-6
+        self.assertAlmostEqual(figures["start_us"], expected * 1e6, delta=0.003)
+
+    def test_factor_of_two(self):
+        print("twice the time constant doubles the settle after the bias starts")
+        base = self.measure()["start_us"] - (BIAS_START - 0.9 * RAMP) * 1e6
+        doubled = self.measure(tau=2 * TAU)["start_us"] - (BIAS_START - 0.9 * RAMP) * 1e6
+        self.assertAlmostEqual(doubled / base, 2.0, delta=0.02)
+
+    def test_settle_from_above(self):
+        print("an overshoot of 50% settles into the band after tau ln 25")
+        figures = self.measure(overshoot=0.5)
+        expected = BIAS_START + TAU * math.log(25) - 0.9 * RAMP
+        self.assertAlmostEqual(figures["start_us"], expected * 1e6, delta=0.003)
+
+    def test_settled_before_supply(self):
+        print("a bias settled before the supply reaches 90% counts as zero")
+        figures = self.measure(start=0.3e-6, tau=0.05e-6)
+        self.assertEqual(figures["start_us"], 0.0)
+
+    def test_never_starts(self):
+        print("a bias that never starts gives the remaining window")
+        figures = self.measure(current=1e-9)
+        self.assertAlmostEqual(figures["start_us"], (STOP - 0.9 * RAMP) * 1e6, delta=0.002)
+        self.assertGreater(figures["start_us"], 5.0)
+
+    def test_leg_current(self):
+        print("leg current is the injector plus the pull-up at the end of the run")
+        figures = self.measure()
+        self.assertAlmostEqual(figures["leg_ua"], 0.005, delta=1e-6)
+
+    def test_wrong_supply_fails(self):
+        print("a supply that ends away from VDD fails")
+        path = write_table(os.path.join(self.folder, "startup.dat"), startup_record(supply=1.0))
+        with self.assertRaises(opmeas.MeasureError):
+            opmeas.startup(path, VDD)
+
+    def test_command_line(self):
+        print("the post command reads $SIGNOFF_DIR and prints the three figures")
+        write_table(os.path.join(self.folder, "startup.dat"), startup_record())
+        code, output = run_main(["startup"], {"SIGNOFF_DIR": self.folder, "SIGNOFF_VDD": "1.8"})
+        self.assertEqual(code, 0)
+        names = [line.split(" = ")[0] for line in output.splitlines()]
+        self.assertEqual(names, ["ib_dac_ua", "start_us", "leg_ua"])
+
+    def test_missing_file(self):
+        print("a missing start-up record fails")
+        code, _ = run_main(["startup", "--data", os.path.join(self.folder, "none.dat"), "--vdd", "1.8"])
+        self.assertEqual(code, 1)
+
+    def test_missing_column(self):
+        print("a start-up record without the injector fails")
+        path = write_table(os.path.join(self.folder, "startup.dat"), startup_record(), drop="injector")
+        self.assertEqual(run_main(["startup", "--data", path, "--vdd", "1.8"])[0], 1)
+
+    def test_garbled_number(self):
+        print("an unreadable number in the start-up record fails")
+        path = write_table(os.path.join(self.folder, "startup.dat"), startup_record(), garble=700)
+        self.assertEqual(run_main(["startup", "--data", path, "--vdd", "1.8"])[0], 1)
+
+    def test_no_supply(self):
+        print("a missing supply voltage fails")
+        path = write_table(os.path.join(self.folder, "startup.dat"), startup_record())
+        self.assertEqual(run_main(["startup", "--data", path])[0], 2)
+
+
+class Headroom(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="opmeas")
+        self.path = os.path.join(self.folder, "headroom.txt")
+
+    def measure(self, **kwargs):
+        with open(self.path, "w") as handle:
+            handle.write("\n".join(headroom_lines(**kwargs)) + "\n")
+        return opmeas.headroom(self.path)
+
+    def assertFails(self, **kwargs):
+        with open(self.path, "w") as handle:
+            handle.write("\n".join(headroom_lines(**kwargs)) + "\n")
+        self.assertEqual(run_main(["headroom", "--data", self.path])[0], 1)
+
+    def test_outputs(self):
+        print("IF common mode and differential at each code, with their signs")
+        figures, _ = self.measure()
+        self.assertAlmostEqual(figures["if_cm0_v"], 1.26, places=9)
+        self.assertAlmostEqual(figures["if_diff0_mv"], 80.0, places=6)
+        self.assertAlmostEqual(figures["if_cm63_v"], 1.24, places=9)
+        self.assertAlmostEqual(figures["if_diff63_mv"], -60.0, places=6)
+        self.assertAlmostEqual(figures["margin_mv"], 300.0, places=6)
+
+    def test_worst_first(self):
+        print("the least margin on the first device of code 0")
+        figures, where = self.measure(margins={(0, "xcore.xmix.xm1"): 0.12})
+        self.assertAlmostEqual(figures["margin_mv"], 120.0, places=6)
+        self.assertEqual(where, "xcore.xmix.xm1 at code 0")
+
+    def test_worst_last(self):
+        print("the least margin on the last device of code 63")
+        figures, where = self.measure(margins={(63, "xcore.xdac.xm56"): 0.12})
+        self.assertAlmostEqual(figures["margin_mv"], 120.0, places=6)
+        self.assertEqual(where, "xcore.xdac.xm56 at code 63")
+
+    def test_both_orders(self):
+        print("two unequal margins, first and last, in both orders")
+        first, last = (0, "xcore.xmix.xm1"), (63, "xcore.xdac.xm56")
+        figures, where = self.measure(margins={first: 0.10, last: 0.15})
+        self.assertAlmostEqual(figures["margin_mv"], 100.0, places=6)
+        self.assertEqual(where, "xcore.xmix.xm1 at code 0")
+        figures, where = self.measure(margins={first: 0.15, last: 0.10})
+        self.assertAlmostEqual(figures["margin_mv"], 100.0, places=6)
+        self.assertEqual(where, "xcore.xdac.xm56 at code 63")
+
+    def test_equal_margins(self):
+        print("two equal least margins name the first in the deck's order")
+        _, where = self.measure(margins={(0, "xcore.xif.xm2"): 0.1, (63, "xcore.xif.xm2"): 0.1})
+        self.assertEqual(where, "xcore.xif.xm2 at code 0")
+
+    def test_negative_margin(self):
+        print("a device in triode gives a negative margin")
+        figures, where = self.measure(margins={(63, "xcore.xif.xm4"): -0.025})
+        self.assertAlmostEqual(figures["margin_mv"], -25.0, places=6)
+        self.assertEqual(where, "xcore.xif.xm4 at code 63")
+
+    def test_factor_of_two(self):
+        print("half the margin everywhere halves the figure")
+        every = {(code, device): 0.15 for code in opmeas.CODES for device in opmeas.headroom_devices(code)}
+        figures, _ = self.measure(margins=every)
+        self.assertAlmostEqual(figures["margin_mv"], 150.0, places=6)
+
+    def test_command_line(self):
+        print("the post command prints the five figures in the deck's order")
+        with open(os.path.join(self.folder, "headroom.txt"), "w") as handle:
+            handle.write("\n".join(headroom_lines()) + "\n")
+        code, output = run_main(["headroom"], {"SIGNOFF_DIR": self.folder})
+        self.assertEqual(code, 0)
+        names = [line.split(" = ")[0] for line in output.splitlines() if " = " in line]
+        self.assertEqual(names, ["if_cm0_v", "if_diff0_mv", "if_cm63_v", "if_diff63_mv", "margin_mv"])
+
+    def test_missing_file(self):
+        print("a missing operating-point file fails")
+        self.assertEqual(run_main(["headroom", "--data", os.path.join(self.folder, "none.txt")])[0], 1)
+
+    def test_missing_device(self):
+        print("a device missing at code 63 fails")
+        self.assertFails(drop=[(63, "xcore.xdac.xm56")])
+
+    def test_missing_quantity(self):
+        print("a device without its vdsat fails")
+        self.assertFails(drop=[(0, "xcore.xlo.xm2", "vdsat")])
+
+    def test_missing_net(self):
+        print("a missing IF output fails")
+        with open(self.path, "w") as handle:
+            handle.write("\n".join(line for line in headroom_lines() if not line.startswith("63 v(if_n)")) + "\n")
+        self.assertEqual(run_main(["headroom", "--data", self.path])[0], 1)
+
+    def test_unknown_device(self):
+        print("a device that is not in the list fails")
+        self.assertFails(extra=["xcore.xdac.xm57"])
+
+    def test_garbled_number(self):
+        print("an unreadable vds fails")
+        self.assertFails(garble=(0, "xcore.xif.xm3", "vds"))
+
+    def test_broken_line(self):
+        print("a print that wrote nothing after its code fails")
+        lines = headroom_lines()
+        lines[5] = "0 " + lines[5]
+        with open(self.path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        self.assertEqual(run_main(["headroom", "--data", self.path])[0], 1)
+
+    def test_repeated_value(self):
+        print("a value given twice fails")
+        lines = headroom_lines()
+        lines.append(lines[4])
+        with open(self.path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        self.assertEqual(run_main(["headroom", "--data", self.path])[0], 1)
+
+
+class Comparator(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="opmeas")
+        self.data = os.path.join(self.folder, "comparator.dat")
+        self.settings = os.path.join(self.folder, "comparator_parameters.txt")
+        self.write_settings(comparator_settings())
+
+    def write_settings(self, lines):
+        with open(self.settings, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+
+    def measure(self, offset, **kwargs):
+        write_table(self.data, comparator_record(offset, **kwargs))
+        return opmeas.comparator(self.data, self.settings)
+
+    def test_positive_trip(self):
+        print("a trip point of +5 mV and a 0.54 ns decision")
+        figures = self.measure(5e-3)
+        self.assertAlmostEqual(figures["offset_mv"], 5.0, places=6)
+        self.assertAlmostEqual(figures["delay_ns"], 0.54, delta=1e-6)
+
+    def test_negative_trip(self):
+        print("a trip point of -5 mV")
+        figures = self.measure(-5e-3)
+        self.assertAlmostEqual(figures["offset_mv"], -5.0, places=6)
+
+    def test_between_steps(self):
+        print("a trip point of -3.7 mV reads within half a ramp step, at -3.75 mV")
+        figures = self.measure(-3.7e-3)
+        self.assertAlmostEqual(figures["offset_mv"], -3.75, places=6)
+
+    def test_factor_of_two(self):
+        print("twice the trip point and twice the decision time")
+        figures = self.measure(10e-3, delay=1.08e-9)
+        self.assertAlmostEqual(figures["offset_mv"], 10.0, places=6)
+        self.assertAlmostEqual(figures["delay_ns"], 1.08, delta=1e-6)
+
+    def test_first_strobe(self):
+        print("a decision at the first strobe of the ramp reads the ramp start")
+        figures = self.measure(-29.9e-3)
+        self.assertAlmostEqual(figures["offset_mv"], -30.0, places=6)
+
+    def test_command_line(self):
+        print("the post command reads $SIGNOFF_DIR and prints the trip, offset and delay")
+        write_table(self.data, comparator_record(5e-3))
+        code, output = run_main(["comparator"], {"SIGNOFF_DIR": self.folder})
+        self.assertEqual(code, 0)
+        names = [line.split(" = ")[0] for line in output.splitlines()]
+        self.assertEqual(names, ["trip", "offset_mv", "delay_ns"])
+
+    def test_falling_output_fails(self):
+        print("an output that only falls on the ramp fails")
+        record = comparator_record(5e-3)
+        record["out_p"] = VDD - record["out_p"]
+        write_table(self.data, record)
+        with self.assertRaises(opmeas.MeasureError):
+            opmeas.comparator(self.data, self.settings)
+
+    def test_high_before_ramp_fails(self):
+        print("an output already high before the ramp fails")
+        with self.assertRaises(opmeas.MeasureError):
+            self.measure(-40e-3)
+
+    def test_beyond_ramp_fails(self):
+        print("a trip point beyond the ramp fails")
+        with self.assertRaises(opmeas.MeasureError):
+            self.measure(40e-3)
+
+    def test_late_decision_fails(self):
+        print("a rise from a strobe before the ramp fails")
+        record = comparator_record(40e-3)
+        rise = FIRST + PERIOD + 20e-9
+        record["out_p"] = VDD * np.clip((record["time"] - rise) / 400e-12 + 0.5, 0, 1)
+        write_table(self.data, record)
+        with self.assertRaises(opmeas.MeasureError):
+            opmeas.comparator(self.data, self.settings)
+
+    def test_missing_record(self):
+        print("a missing comparator record fails")
+        code, _ = run_main(["comparator", "--data", self.data, "--settings", self.settings])
+        self.assertEqual(code, 1)
+
+    def test_missing_column(self):
+        print("a record without out_p fails")
+        record = comparator_record(5e-3)
+        record["out_n"] = VDD - record["out_p"]
+        write_table(self.data, record, drop="out_p")
+        self.assertEqual(run_main(["comparator", "--data", self.data, "--settings", self.settings])[0], 1)
+
+    def test_missing_setting(self):
+        print("settings without the ramp end fail")
+        write_table(self.data, comparator_record(5e-3))
+        self.write_settings(comparator_settings(drop="ramp_end"))
+        self.assertEqual(run_main(["comparator", "--data", self.data, "--settings", self.settings])[0], 1)
+
+    def test_garbled_setting(self):
+        print("an unreadable period fails")
+        write_table(self.data, comparator_record(5e-3))
+        self.write_settings(comparator_settings(garble="period"))
+        self.assertEqual(run_main(["comparator", "--data", self.data, "--settings", self.settings])[0], 1)
+
+    def test_garbled_number(self):
+        print("an unreadable number in the record fails")
+        write_table(self.data, comparator_record(5e-3), garble=1000)
+        self.assertEqual(run_main(["comparator", "--data", self.data, "--settings", self.settings])[0], 1)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)

@@ -8,6 +8,8 @@ import sys
 
 import numpy as np
 
+from wrdata import MeasureError, load
+
 LO_HZ = 2.44e9
 IF_HZ = 2.0e6
 RF_HZ = LO_HZ + IF_HZ
@@ -17,35 +19,6 @@ OFFSET_DELAY = 20e-9
 OFFSET_SPAN = 40e-9
 GAIN_SETTLE = 50e-9
 RAW_SPAN = 20e-9
-
-
-class MeasureError(Exception):
-    pass
-
-
-def load(path, needed):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no data file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise MeasureError(f"{path}: {error}")
-    if data.shape[1] != len(header):
-        raise MeasureError(f"{path}: {data.shape[1]} columns, header has {len(header)}")
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: header must start with time")
-    if data.shape[0] < 100:
-        raise MeasureError(f"{path}: only {data.shape[0]} rows")
-    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
-    missing = [name for name in needed if name not in columns]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    if np.any(np.diff(columns["time"]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return columns
 
 
 def crossing(time, value, level, after=0.0, rising=True):

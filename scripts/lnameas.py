@@ -8,6 +8,8 @@ import sys
 
 import numpy as np
 
+from wrdata import MeasureError, load
+
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 Z0 = 50.0
@@ -26,37 +28,6 @@ SLACK = 1e-9
 
 SP_COLUMNS = ["s11_re", "s11_im", "s21_re", "s21_im", "s12_re", "s12_im", "s22_re", "s22_im"]
 NOISE_COLUMNS = ["inoise_spectrum", "drain", "out_re", "out_im", "in_re", "in_im"]
-
-
-class MeasureError(Exception):
-    pass
-
-
-def load(path, needed):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no data file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise MeasureError(f"{path}: {error}")
-    if not header or header[0] != "frequency":
-        raise MeasureError(f"{path}: header must start with frequency")
-    if data.shape[0] == 0:
-        raise MeasureError(f"{path}: no rows")
-    if data.shape[1] != len(header):
-        raise MeasureError(f"{path}: {data.shape[1]} columns, header has {len(header)}")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: a value is not a finite number")
-    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
-    missing = [name for name in needed if name not in columns]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    if np.any(np.diff(columns["frequency"]) <= 0):
-        raise MeasureError(f"{path}: frequency does not increase")
-    return columns
 
 
 def complex_column(columns, name):
@@ -116,7 +87,7 @@ def gain_at(frequency, s21):
 
 
 def measure_sp(path):
-    data = load(path, SP_COLUMNS)
+    data = load(path, SP_COLUMNS, scale="frequency", least_rows=1)
     frequency = data["frequency"]
     s11 = complex_column(data, "s11")
     s21 = complex_column(data, "s21")
@@ -129,7 +100,7 @@ def measure_sp(path):
 
 
 def measure_noise(path):
-    data = load(path, NOISE_COLUMNS)
+    data = load(path, NOISE_COLUMNS, scale="frequency", least_rows=1)
     frequency = data["frequency"]
     if frequency.size != 1 or abs(frequency[0] / NOISE_HZ - 1) > SLACK:
         raise MeasureError(f"{path}: expected one row at {NOISE_HZ:.4g} Hz")

@@ -9,6 +9,8 @@ import sys
 
 import numpy as np
 
+from wrdata import MeasureError, load
+
 # Start-up: supply at 90% to ib_dac within 2% of its last value
 SUPPLY_LEVEL = 0.9
 SETTLE_BAND = 0.02
@@ -25,37 +27,6 @@ QUANTITIES = ("vds", "vdsat")
 
 # Comparator: settings that the deck prints beside its record
 COMPARATOR_SETTINGS = ("half", "first", "period", "span", "ramp_start", "ramp_end")
-
-
-class MeasureError(Exception):
-    pass
-
-
-def load(path, needed):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no data file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise MeasureError(f"{path}: {error}")
-    if data.shape[1] != len(header):
-        raise MeasureError(f"{path}: {data.shape[1]} columns, header has {len(header)}")
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: header must start with time")
-    if data.shape[0] < 100:
-        raise MeasureError(f"{path}: only {data.shape[0]} rows")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: a value is not a finite number")
-    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
-    missing = [name for name in needed if name not in columns]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    if np.any(np.diff(columns["time"]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return columns
 
 
 def number(text, where):

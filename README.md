@@ -29,7 +29,35 @@ Techniques for High-Frequency CMOS Integrated Circuits (UC Berkeley 2010), Chapt
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `.ci/run` (which runs `make test`) on a clean clone of commit
+31fd535, run on 21 December 2026. Every block is simulated from its schematic with estimated wire
+loads, none is drawn yet, and the noise figure is a .noise estimate. The typical corner is 1.8 V and
+27 C. The worst case covers the four corners of the specification (tt, ss_cold, ss_hot, ff_cold)
+and the fixed-seed mismatch samples of the rows that have them.
+
+| Row | Limit | Typical | Worst case | Status |
+|---|---|---|---|---|
+| LNA noise figure at 2.44 GHz (nf) | at most 5.0 dB | 2.46 dB | 3.31 dB (ss_hot) | met on the schematic |
+| S11, 2.40 to 2.48 GHz (s11) | at most -8 dB | -13.0 dB | -10.3 dB (ss_cold) | met on the schematic |
+| Conversion gain, RF pin to IF (conv_gain) | at least 30 dB | 38.0 dB | 36.0 dB (ss_cold) | met |
+| IF offset after calibration (offset, offset_mc) | at most 30 mV | 2.2 to 3.0 mV (3 samples) | 11.5 mV (tt, sample 10 of 10) | met |
+| IF offset before calibration (printed) | none | -43.1 to 37.1 mV (10 samples) | -64.3 mV (ss_hot) | printed |
+| Calibration time (cal_time) | at most 1.5 us | 0.851 us | 0.851 us | met |
+| Supply power (power) | at most 23 mW | 11.9 mW | typical only | met |
+| Offset after a power-up record (function_typ) | at most 30 mV | 2.32 mV | typical only | met |
+| LNA stability, least mu (lna_stability) | at least 1 | 1.025 | 1.018 (ss_hot) | met |
+| Bias start-up (startup) | at most 5 us | 0.306 us | 0.519 us (ss_cold) | met |
+| Least Vds - Vdsat (headroom, project row) | at least 50 mV | 145 mV | 79 mV (ss_cold) | met |
+| Comparator offset sigma (comparator_sigma, project row) | at most 4 mV | 3.60 mV (26 samples) | typical only | met |
+| Model against transistors (model_gain) | at most 1 dB | | | open: no model yet |
+| Noise figure stretch (nf_typ) | at most 3.5 dB | 2.46 dB | typical only | met |
+| IIP3 stretch (iip3) | at least -15 dBm | | | open: no model yet |
+
+The LNA draws 2.49 mA at typical, and 1.45 mA at ss_cold because the bias holds gm rather than
+current. The same run printed 261 CPU seconds for one frontend run and 191 for one cal run at
+typical. The rows of the offset search's logic (logic_bench, logic_reset, logic_route,
+logic_setup, logic_hold) are open, and `signoff/pending` lists them with everything else that is not
+built yet.
 
 ## Commands
 

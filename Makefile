@@ -3,15 +3,19 @@
 SHELL := /bin/bash
 CELLS := lna lo_buffer mixer if_amp bias comparator dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := lna lo_buffer mixer
+LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
+FOLDED := $(DRAWN:%=build/folded/%.spice)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 SIGNOFF_CONFIG := signoff/panif.toml
 JOBS ?= $(shell nproc)
 
 SIM := signoff sim $(SIGNOFF_CONFIG)
 
-.PHONY: all netlists logic typ corners mc cal twice unit sar signoff pending cpu test clean
+.PHONY: all netlists logic layouts folded core typ corners crossings mc cal twice unit sar signoff pending cpu test clean
 
-all: netlists logic
+all: netlists logic layouts folded
 
 # Build leaf netlists from the schematics
 netlists: $(NETLISTS)
@@ -20,6 +24,33 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# Draw the core cells in Magic, each in a folder of its own
+# Magic's device generators write their subcells into the current folder.
+define drawn_cell
+build/layout/$(1)/$(1).gds: layout/$(1).tcl
+	rm -rf build/layout/$(1) && mkdir -p build/layout/$(1)
+	cd build/layout/$(1) && $(MAGIC) ../../../layout/$(1).tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $$@ || { echo "magic wrote no GDS for $(1)"; exit 1; }
+
+# Extract a drawn cell and fold its parallel fingers for the whole-circuit benches
+build/folded/$(1).spice: build/layout/$(1)/$(1).gds build/xschem/$(1).spice signoff/$(1).toml scripts/fold_fingers.py
+	signoff extract signoff/$(1).toml $(1)
+	@mkdir -p build/folded
+	python3 scripts/fold_fingers.py $(1) build/extracted/$(1).spice build/xschem/$(1).spice $$@
+endef
+$(foreach cell,$(DRAWN),$(eval $(call drawn_cell,$(cell))))
+
+layouts: $(LAYOUTS)
+
+folded: $(FOLDED)
+
+# Sign off the drawn cells alone
+core: netlists layouts
+	@for cell in $(DRAWN); do \
+	  echo "signoff run signoff/$$cell.toml"; \
+	  signoff run signoff/$$cell.toml -j $(JOBS) || exit 1; \
+	done
 
 # Build the offset search for d_cosim
 # vlnggen names its library after the first .v argument, so .sv sources leave a file called .so.
@@ -42,6 +73,11 @@ typ: all
 # Run every corner of the short benches and the whole circuit, without mismatch
 corners: all
 	$(SIM) lna_noise lna_sp startup headroom frontend --samples 0 -j $(JOBS) --out build/corners
+
+# Run the shortest bench of each block at the crossings of the ranges, outside the sign-off
+crossings: all
+	signoff sim benches/crossings.toml lna_noise lna_sp startup headroom comparator_offset frontend \
+	  -j $(JOBS) --out build/crossings
 
 # Run the offset search over the mismatch samples of the rows
 mc: all

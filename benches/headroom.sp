@@ -1,12 +1,16 @@
-Panif headroom: operating point with the DAC code forced to 0 and to 63
+Panif headroom: operating point with the DAC code forced to 0 and to 63, then the LO running
 .include spice/panif.spice
 
 * Supply
 vsupply vdd 0 {vdd}
 
-* Ports idle: LO and RF through 50 ohm, comparator clock low
-rlop lo_p 0 50
-rlon lo_n 0 50
+* LO, 300 mV peak per side from 50 ohm, idle at the operating points
+vlop lo_p_source 0 sin(0 0.3 2.44g 0 0 0)
+vlon lo_n_source 0 sin(0 0.3 2.44g 0 0 180)
+rlop lo_p_source lo_p 50
+rlon lo_n_source lo_n 50
+
+* RF port idle, comparator clock low
 rrf rf_in 0 50
 vclock cmp_clk 0 0
 
@@ -18,7 +22,7 @@ vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
 
-xcore vdd 0 rf_in lo_p lo_n if_p if_n cmp_clk cmp_out code5 code4 code3 code2 code1 code0 panif_core
+xcore vdd 0 rf_in lo_p lo_n if_p if_n cmp_clk cmp_out code5 code4 code3 code2 code1 code0 vdd panif_core
 
 * IF loads
 cifp if_p 0 1p
@@ -68,5 +72,17 @@ foreach code 0 63
     end
   end
 end
+
+* Run the LO for ten periods at code 63 and record the transconductor and LO tail margins
+save @m.xcore.xmix.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xmix.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xcore.xlo.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xlo.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+tran 2p 4.1n 0 4p
+let mixer_vds = @m.xcore.xmix.xm1.msky130_fd_pr__nfet_01v8[vds]
+let mixer_vdsat = @m.xcore.xmix.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_vds = @m.xcore.xlo.xm3.msky130_fd_pr__nfet_01v8[vds]
+let tail_vdsat = @m.xcore.xlo.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+set wr_singlescale
+set wr_vecnames
+wrdata headroom_lo.dat mixer_vds mixer_vdsat tail_vds tail_vdsat
 .endc
 .end

@@ -6,7 +6,7 @@ Panif LNA noise figure at 2.44 GHz, loaded by the mixer
 
 vsupply vdd 0 {vdd}
 
-xdut vdd 0 rf_in lo_p lo_n if_p if_n cmp_clk cmp_out code5 code4 code3 code2 code1 code0 panif_core
+xdut vdd 0 rf_in lo_p lo_n if_p if_n cmp_clk cmp_out code5 code4 code3 code2 code1 code0 vdd panif_core
 
 * RF port: the source resistor is kept silent, its 290 K noise is added below
 vrf rf_source 0 dc 0 ac 1

@@ -5,7 +5,7 @@ Panif bias start-up from a cold supply
 * supply ramp from zero
 vsupply vdd 0 pwl(0 0 1u {vdd})
 
-xdut vdd 0 rf_in lo_p lo_n if_p if_n cmp_clk cmp_out code5 code4 code3 code2 code1 code0 panif_core
+xdut vdd 0 rf_in lo_p lo_n if_p if_n cmp_clk cmp_out code5 code4 code3 code2 code1 code0 vdd panif_core
 
 * idle inputs
 rrf rf_in 0 50

@@ -7,7 +7,8 @@ module offset_search (
     input  logic       decision,
     output logic [5:0] code,
     output logic       cmp_clk,
-    output logic       cal_done
+    output logic       cal_done,
+    output logic       lna_on
 );
 
     localparam logic [5:0] MID_SCALE = 6'b100000;
@@ -39,6 +40,10 @@ module offset_search (
         end
 
     assign start = enable_sync & ~enable_last;
+
+    // Mute the LNA while the search runs
+    // An RF tone at the input moves the comparator's decisions, and a wrong early bit is never undone.
+    assign lna_on = ~busy;
 
     // Run the search
     // Each bit takes four clocks: the trial bit is set at phase 0, the DAC and IF settle

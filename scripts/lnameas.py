@@ -16,7 +16,7 @@ Z0 = 50.0
 
 # Windows of the S-parameter sweep, in hertz
 BAND = (2.40e9, 2.48e9)
-STABILITY_BAND = (0.1e9, 10e9)
+STABILITY_BAND = (0.1e9, 30e9)
 TANK_WINDOW = (1e9, 5e9)
 TANK_EDGE = 0.01e9
 GAIN_HZ = 2.442e9
@@ -27,6 +27,7 @@ NOISE_HZ = 2.44e9
 SLACK = 1e-9
 
 SP_COLUMNS = ["s11_re", "s11_im", "s21_re", "s21_im", "s12_re", "s12_im", "s22_re", "s22_im"]
+MATCH_COLUMNS = ["s11_re", "s11_im"]
 NOISE_COLUMNS = ["inoise_spectrum", "drain", "out_re", "out_im", "in_re", "in_im"]
 
 
@@ -76,7 +77,11 @@ def worst_match(frequency, s11):
 
 
 def least_stability(frequency, s11, s21, s12, s22):
-    return float(stability(s11, s21, s12, s22)[inside(frequency, STABILITY_BAND)].min())
+    """Least mu over the stability band, and the frequency where it lies."""
+    mask = inside(frequency, STABILITY_BAND)
+    mu = stability(s11, s21, s12, s22)[mask]
+    least = int(np.argmin(mu))
+    return float(mu[least]), float(frequency[mask][least])
 
 
 def gain_at(frequency, s21):
@@ -86,15 +91,21 @@ def gain_at(frequency, s21):
     return float(np.interp(GAIN_HZ, frequency, decibels(s21)))
 
 
-def measure_sp(path):
+def measure_sp(path, match_path):
+    # Take the match from the one-port run, where the LNA drives only its tank and the mixer
+    match = load(match_path, MATCH_COLUMNS, scale="frequency", least_rows=1)
+    s11_db = worst_match(match["frequency"], complex_column(match, "s11"))
+
     data = load(path, SP_COLUMNS, scale="frequency", least_rows=1)
     frequency = data["frequency"]
     s11 = complex_column(data, "s11")
     s21 = complex_column(data, "s21")
     s12 = complex_column(data, "s12")
     s22 = complex_column(data, "s22")
-    return {"s11_db": worst_match(frequency, s11),
-            "mu_min": least_stability(frequency, s11, s21, s12, s22),
+    mu_min, mu_hz = least_stability(frequency, s11, s21, s12, s22)
+    return {"s11_db": s11_db,
+            "mu_min": mu_min,
+            "mu_min_ghz": mu_hz / 1e9,
             "tank_peak_ghz": tank_peak(frequency, s22) / 1e9,
             "s21_db": gain_at(frequency, s21)}
 
@@ -124,9 +135,9 @@ def measure_noise(path):
             "gain_db": gain_db}
 
 
-def measure(bench, path):
+def measure(bench, path, match_path=None):
     with np.errstate(divide="ignore", invalid="ignore"):
-        figures = measure_sp(path) if bench == "sp" else measure_noise(path)
+        figures = measure_sp(path, match_path) if bench == "sp" else measure_noise(path)
     broken = [name for name, value in figures.items() if not math.isfinite(value)]
     if broken:
         raise MeasureError(f"{path}: {', '.join(broken)} not a finite number")
@@ -137,11 +148,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["sp", "noise"])
     parser.add_argument("--data", help="wrdata file (default $SIGNOFF_DIR/lna_sp.dat or lna_noise.dat)")
+    parser.add_argument("--match", help="one-port wrdata file of sp (default $SIGNOFF_DIR/lna_s11.dat)")
     args = parser.parse_args(argv)
 
-    path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"lna_{args.bench}.dat")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = args.data or os.path.join(folder, f"lna_{args.bench}.dat")
+    match_path = args.match or os.path.join(folder, "lna_s11.dat")
     try:
-        figures = measure(args.bench, path)
+        figures = measure(args.bench, path, match_path)
     except MeasureError as error:
         print(f"lnameas: {error}", file=sys.stderr)
         return 1

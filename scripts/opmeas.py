@@ -21,11 +21,27 @@ NO_START = 5e-6
 
 # Headroom: DAC code ends and the devices checked at each
 CODES = (0, 63)
+STEPS = 63
+
+# LO-running record of the headroom bench: ten LO periods, margins read over the last five
+LO_COLUMNS = ("mixer_vds", "mixer_vdsat", "tail_vds", "tail_vdsat")
+LO_DEVICES = {"mixer": "xcore.xmix.xm1", "tail": "xcore.xlo.xm3"}
+LO_WINDOW = (2.05e-9, 4.1e-9)
 NETS = ("if_p", "if_n")
 MODEL = "msky130_fd_pr__nfet_01v8"
 QUANTITIES = ("vds", "vdsat")
 
 # Comparator: settings that the deck prints beside its record
+# DAC transfer record: one hold a code from 0 to 63, levels read over the last tenth of each hold
+DAC_CODES = 64
+DAC_LEVEL = (0.9, 1e-9)
+DAC_SETTLE_CODE = 32
+DAC_SETTLE_BAND = 0.77e-6
+DAC_LOW_DEVICES = ("xm1", "xmu0_0", "xmu1_0", "xmu2_0", "xmu3_0", "xmu4_0", "xmu5_0",
+                   "xm07", "xm17", "xm27", "xm37", "xm47", "xm57")
+DAC_HIGH_DEVICES = ("xm1", "xmu0_0", "xmu1_0", "xmu2_0", "xmu3_0", "xmu4_0", "xmu5_0",
+                    "xm06", "xm16", "xm26", "xm36", "xm46", "xm56")
+
 COMPARATOR_SETTINGS = ("half", "first", "period", "span", "ramp_start", "ramp_end")
 
 
@@ -159,7 +175,25 @@ def load_headroom(path):
     return values
 
 
-def headroom(path):
+def lo_margins(path):
+    """Least Vds - Vdsat of the transconductor and the LO tail over the window, and where it lies."""
+    data = load(path, ["time", *LO_COLUMNS], least_rows=10)
+    time = data["time"]
+    start, stop = LO_WINDOW
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"{path}: the record ends at {time[-1]:.4g} s, before {stop:.4g} s")
+    window = time >= start
+    least = math.inf
+    where = None
+    for name, device in LO_DEVICES.items():
+        margin = float(np.min(data[f"{name}_vds"][window] - data[f"{name}_vdsat"][window]))
+        if margin < least:
+            least = margin
+            where = f"{device} with the LO running"
+    return least, where
+
+
+def headroom(path, lo_path):
     values = load_headroom(path)
     figures = {}
     worst = math.inf
@@ -176,8 +210,63 @@ def headroom(path):
             if margin < worst:
                 worst = margin
                 where = f"{device} at code {code}"
+
+    # Take the span between the code ends: code 0 drives if_p up, code 63 down
+    span = (figures["if_diff0_mv"] - figures[f"if_diff{CODES[-1]}_mv"]) / 2
+    figures["span_mv"] = span
+    figures["step_mv"] = 2 * span / STEPS
+
+    lo_margin, lo_where = lo_margins(lo_path)
+    figures["lo_margin_mv"] = lo_margin * 1e3
+    if lo_margin < worst:
+        worst = lo_margin
+        where = lo_where
     figures["margin_mv"] = worst * 1e3
     return figures, where
+
+
+def dac(path, settings_path):
+    """Levels, steps, carry settling and headroom of the DAC's code count."""
+    hold = load_settings(settings_path, ["hold"])["hold"]
+    if not hold > 0:
+        raise MeasureError(f"{settings_path}: the hold must be positive")
+    devices = sorted(set(DAC_LOW_DEVICES) | set(DAC_HIGH_DEVICES))
+    data = load(path, ["time", "sink", *(f"gap_{device}" for device in devices)])
+    time, sink = data["time"], data["sink"]
+    if time[-1] < DAC_CODES * hold * (1 - 1e-6):
+        raise MeasureError(f"{path}: the record ends at {time[-1]:.4g} s, before code {DAC_CODES - 1} ends")
+
+    # Average the last tenth of each hold
+    fraction, guard = DAC_LEVEL
+    masks = [(time >= (code + fraction) * hold) & (time <= (code + 1) * hold - guard) for code in range(DAC_CODES)]
+    if any(np.count_nonzero(mask) < 2 for mask in masks):
+        raise MeasureError(f"{path}: fewer than two points at the end of a hold")
+    levels = np.array([sink[mask].mean() for mask in masks])
+    steps = np.diff(levels)
+    mean_step = (levels[-1] - levels[0]) / (DAC_CODES - 1)
+    if not mean_step > 0:
+        raise MeasureError(f"{path}: the sunk current does not rise from code 0 to code {DAC_CODES - 1}")
+
+    # Settle after the mid-scale carry, where every bit switches
+    start = DAC_SETTLE_CODE * hold
+    after = (time > start) & (time < (DAC_SETTLE_CODE + 1) * hold - guard)
+    outside = after & (np.abs(sink - levels[DAC_SETTLE_CODE]) > DAC_SETTLE_BAND)
+    settle = (time[outside].max() - start) if outside.any() else 0.0
+
+    # Least Vds - Vdsat at the two code ends, with the switches that conduct there
+    margin = math.inf
+    for code, names in ((0, DAC_LOW_DEVICES), (DAC_CODES - 1, DAC_HIGH_DEVICES)):
+        for device in names:
+            margin = min(margin, float(data[f"gap_{device}"][masks[code]].min()))
+
+    return {"fs_ua": (levels[-1] - levels[0]) / 2 * 1e6,
+            "step_ua": mean_step * 1e6,
+            "step_lsb_ua": steps[0] * 1e6,
+            "step_mid_ua": steps[DAC_SETTLE_CODE - 1] * 1e6,
+            "step_min": float(steps.min() / mean_step),
+            "step_max": float(steps.max() / mean_step),
+            "settle_ns": settle * 1e9,
+            "margin_mv": margin * 1e3}
 
 
 def comparator(path, settings_path):
@@ -206,17 +295,22 @@ def comparator(path, settings_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["startup", "headroom", "comparator"])
+    parser.add_argument("bench", choices=["startup", "headroom", "comparator", "dac"])
     parser.add_argument("--data", help="record of the deck (default $SIGNOFF_DIR/startup.dat, "
                                        "headroom.txt or comparator.dat)")
-    parser.add_argument("--settings", help="comparator settings (default $SIGNOFF_DIR/comparator_parameters.txt)")
+    parser.add_argument("--lo", help="LO-running record of headroom (default $SIGNOFF_DIR/headroom_lo.dat)")
+    parser.add_argument("--settings", help="comparator or DAC settings (default $SIGNOFF_DIR/comparator_parameters.txt "
+                                           "or dac_parameters.txt)")
     parser.add_argument("--vdd", type=float, help="supply in volts (default $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    names = {"startup": "startup.dat", "headroom": "headroom.txt", "comparator": "comparator.dat"}
+    names = {"startup": "startup.dat", "headroom": "headroom.txt", "comparator": "comparator.dat",
+             "dac": "dac_step.dat"}
     path = args.data or os.path.join(folder, names[args.bench])
-    settings_path = args.settings or os.path.join(folder, "comparator_parameters.txt")
+    lo_path = args.lo or os.path.join(folder, "headroom_lo.dat")
+    settings_name = "dac_parameters.txt" if args.bench == "dac" else "comparator_parameters.txt"
+    settings_path = args.settings or os.path.join(folder, settings_name)
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
     if args.bench == "startup" and not vdd > 0:
         print("opmeas: no supply voltage given", file=sys.stderr)
@@ -225,8 +319,10 @@ def main(argv=None):
         if args.bench == "startup":
             figures = startup(path, vdd)
         elif args.bench == "headroom":
-            figures, where = headroom(path)
+            figures, where = headroom(path, lo_path)
             print(f"least margin at {where}")
+        elif args.bench == "dac":
+            figures = dac(path, settings_path)
         else:
             figures = comparator(path, settings_path)
     except MeasureError as error:

@@ -1,7 +1,9 @@
 * Off-core coils of the LNA
 
-* Values from scripts/lna_opt.py (Lg, Ls) and the drain tank of xschem/lna.sch (Ld)
-.param lg_value=7.016n ls_value=0.498n ld_value=2.2n
+* Lg and Ls from scripts/lna_opt.py, retuned with Ld on the extracted LNA
+* The drawn core adds about 50 fF at the RF input and 30 fF at the gate, which left S11 at -7.8 dB
+* at ss_cold with the optimiser's values (7.016 nH, 0.498 nH, 2.2 nH). The design notes give the sweep.
+.param lg_value=6.1n ls_value=0.7n ld_value=2.05n
 
 * Ideal inductor with the series loss of Q = 10 at 2.44 GHz
 .subckt coil a b l=1n

@@ -5,7 +5,7 @@
 
 * Analog front end with its coils, pad and bias
 .subckt panif_core vdd vss rf_in lo_p lo_n if_p if_n cmp_clk cmp_out
-+ code5 code4 code3 code2 code1 code0
++ code5 code4 code3 code2 code1 code0 lna_on
 
 * RF pad and ESD, estimated until a pad ring exists
 cpad rf_in vss 100f
@@ -16,7 +16,7 @@ xls lna_src vss coil l=ls_value
 xld vdd lna_out coil l=ld_value
 
 xbias vdd vss ib_lna ib_lo ib_mix ib_if ib_dac bias
-xlna vdd vss lna_in lna_src lna_out ib_lna lna
+xlna vdd vss lna_in lna_src lna_out ib_lna lna_on lna
 xlo vdd vss lo_p lo_n lo_buf_p lo_buf_n ib_lo lo_buffer
 xmix vdd vss lna_out lo_buf_p lo_buf_n mix_if_p mix_if_n ib_mix mixer
 xif vdd vss mix_if_p mix_if_n if_p if_n ib_if if_amp
@@ -27,7 +27,7 @@ xcmp vdd vss if_p if_n cmp_clk cmp_out cmp_out_n comparator
 * Whole receiver: front end and offset search
 .subckt panif vdd vss rf_in lo_p lo_n clk rst_n cal_en cal_done if_p if_n
 xcore vdd vss rf_in lo_p lo_n if_p if_n cmp_clk cmp_out
-+ code5 code4 code3 code2 code1 code0 panif_core
++ code5 code4 code3 code2 code1 code0 lna_on panif_core
 xlogic vdd vss clk rst_n cal_en cmp_out code5 code4 code3 code2 code1 code0
-+ cmp_clk cal_done cal_logic
++ cmp_clk cal_done lna_on cal_logic
 .ends panif

@@ -12,7 +12,7 @@ C {opin.sym} -400 -510 0 0 {name=p4 lab=ib_lo}
 C {opin.sym} -400 -480 0 0 {name=p5 lab=ib_mix}
 C {opin.sym} -400 -450 0 0 {name=p6 lab=ib_if}
 C {opin.sym} -400 -420 0 0 {name=p7 lab=ib_dac}
-T {core: 10 uA a branch at typical, I = 1/(2 beta R^2) with K = 4} 0 -620 0 0 0.25 0.25 {}
+T {core: 10 uA a branch at typical, near weak inversion, I = n kT/q ln(K) / R with K = 4} 0 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M4 W=32 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -33,7 +33,7 @@ C {lab_pin.sym} 480 -400 0 0 {name=l6 lab=gate_p}
 C {lab_pin.sym} 520 -370 0 1 {name=l7 lab=gate_n}
 C {lab_pin.sym} 520 -400 0 1 {name=l8 lab=vdd}
 T {copy of M4 into M1} 570 -420 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=M2 W=8 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=M2 W=160 L=1 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -41,8 +41,8 @@ C {lab_pin.sym} 20 -180 0 1 {name=l9 lab=gate_p}
 C {lab_pin.sym} -20 -150 0 0 {name=l10 lab=gate_n}
 C {lab_pin.sym} 20 -120 0 1 {name=l11 lab=degen}
 C {lab_pin.sym} 20 -150 0 1 {name=l12 lab=vss}
-T {K = 4 times M1, four fingers of M1's size} 70 -170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -150 0 0 {name=M1 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {K = 4 times M1, sixteen fingers of M1's size} 70 -170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -150 0 0 {name=M1 W=40 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -50,14 +50,14 @@ C {lab_pin.sym} 520 -180 0 1 {name=l13 lab=gate_n}
 C {lab_pin.sym} 480 -150 0 0 {name=l14 lab=gate_n}
 C {lab_pin.sym} 520 -120 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 520 -150 0 1 {name=l16 lab=vss}
-T {W/L = 0.5, strong inversion at 10 uA,
-L=4 for matching with M2} 570 -170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 50 0 0 {name=R1 W=0.35 L=16.7 model=res_high_po spiceprefix=X mult=1}
+T {W/L = 40, near weak inversion at 10 uA,
+so the current goes as T/R, not 1/(mobility R^2)} 570 -170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 50 0 0 {name=R1 W=0.35 L=4.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 20 0 1 {name=l17 lab=degen}
 C {lab_pin.sym} 0 80 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} -20 50 0 0 {name=l19 lab=vss}
-T {about 16 kohm sets 10 uA in the core;
-gm of M1 = 1/R} 70 30 0 0 0.15 0.15 {}
+T {about 4.6 kohm sets 10 uA in the core;
+every drop across res_high_po then goes as n kT/q} 70 30 0 0 0.15 0.15 {}
 T {outputs: twice the core, 20 uA each at typical} 1000 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=M5 W=64 L=2 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -111,7 +111,7 @@ C {lab_pin.sym} 20 430 0 1 {name=l42 lab=kick}
 C {lab_pin.sym} 20 400 0 1 {name=l43 lab=vdd}
 T {weak pull-up, well under 1 uA;
 off once gate_n is up} 70 380 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M11 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M11 W=40 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

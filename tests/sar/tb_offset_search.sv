@@ -21,6 +21,7 @@ module tb_offset_search;
     logic [5:0] code;
     logic       cmp_clk;
     logic       cal_done;
+    logic       lna_on;
 
     int  passed = 0;
     int  failed = 0;
@@ -42,7 +43,8 @@ module tb_offset_search;
         .decision(decision),
         .code    (code),
         .cmp_clk (cmp_clk),
-        .cal_done(cal_done)
+        .cal_done(cal_done),
+        .lna_on  (lna_on)
     );
 
     always #(CLOCK_PERIOD / 2) clk = ~clk;
@@ -104,6 +106,17 @@ module tb_offset_search;
         if (rst_n === 1'b1)
             check($realtime - strobe_rise > CLOCK_PERIOD - 0.01 && $realtime - strobe_rise < CLOCK_PERIOD + 0.01,
                   $sformatf("cmp_clk high for %0.3f ns", $realtime - strobe_rise));
+
+    // Check that the LNA is muted for every strobe and on once the search is done
+    always @(posedge cmp_clk)
+        if (rst_n === 1'b1)
+            check(lna_on === 1'b0, "LNA on during a strobe");
+
+    always @(posedge clk) begin
+        #1;
+        if (rst_n === 1'b1 && cal_done === 1'b1)
+            check(lna_on === 1'b1, "LNA muted after the search");
+    end
 
     always @(posedge cal_done) begin
         done_rises++;

@@ -15,8 +15,9 @@ SCRIPTS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "
 sys.path.insert(0, SCRIPTS)
 import lnameas  # noqa: E402
 
-# Same sweep as benches/lna_sp.sp
-FREQUENCY = np.linspace(0.1e9, 10e9, 991)
+# Same sweeps as benches/lna_sp.sp
+FREQUENCY = np.linspace(0.1e9, 30e9, 2991)
+MATCH_FREQUENCY = np.linspace(2.3e9, 2.6e9, 301)
 
 SOURCE_DENSITY = math.sqrt(4 * 1.380649e-23 * 290 * 50)
 
@@ -69,6 +70,12 @@ def sp_columns(frequency=FREQUENCY, **changes):
     return columns
 
 
+def match_columns(magnitude=0.2):
+    return {"frequency": MATCH_FREQUENCY,
+            "s11_re": magnitude * np.cos(0.4) + 0 * MATCH_FREQUENCY,
+            "s11_im": magnitude * np.sin(0.4) + 0 * MATCH_FREQUENCY}
+
+
 def noise_columns(density=SOURCE_DENSITY, drain=2.5e-3, output=3 + 4j, pin=0.5 + 0j,
                   frequency=2.44e9):
     return {"frequency": np.array([frequency]),
@@ -84,8 +91,17 @@ class Folder(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp(prefix="lnameas")
 
-    def sp(self, **changes):
-        return lnameas.measure("sp", write(self.folder, sp_columns(**changes)))
+    def sp(self, match=None, **changes):
+        """Measure a two-port record and a one-port record that holds the same S11, or match."""
+        columns = sp_columns(**changes)
+        one_port = {"frequency": MATCH_FREQUENCY}
+        if match is None:
+            match = np.interp(MATCH_FREQUENCY, FREQUENCY, columns["s11_re"]) + \
+                1j * np.interp(MATCH_FREQUENCY, FREQUENCY, columns["s11_im"])
+        one_port["s11_re"] = np.real(match)
+        one_port["s11_im"] = np.imag(match)
+        return lnameas.measure("sp", write(self.folder, columns),
+                               write(self.folder, one_port, "lna_s11.dat"))
 
     def noise(self, **values):
         return lnameas.measure("noise", write(self.folder, noise_columns(**values), "lna_noise.dat"))
@@ -164,16 +180,32 @@ class Stability(Folder):
         self.assertAlmostEqual(mu[0], 1 / 0.9, delta=1e-9)
 
     def test_least_at_high_end(self):
-        print("|S22| rising 0.6 to 0.9: least mu 1/0.9 at 10 GHz")
+        print("|S22| rising 0.6 to 0.9: least mu 1/0.9 at 30 GHz")
         s22 = np.linspace(0.6, 0.9, FREQUENCY.size) + 0j
-        mu = lnameas.least_stability(FREQUENCY, 0 * s22, 2 + 0 * s22, 0 * s22, s22)
+        mu, where = lnameas.least_stability(FREQUENCY, 0 * s22, 2 + 0 * s22, 0 * s22, s22)
         self.assertAlmostEqual(mu, 1 / 0.9, delta=1e-9)
+        self.assertAlmostEqual(where, 30e9, delta=1e6)
 
     def test_least_at_low_end(self):
         print("|S22| falling 0.95 to 0.7: least mu 1/0.95 at 0.1 GHz")
         s22 = np.linspace(0.95, 0.7, FREQUENCY.size) + 0j
-        mu = lnameas.least_stability(FREQUENCY, 0 * s22, 2 + 0 * s22, 0 * s22, s22)
+        mu, where = lnameas.least_stability(FREQUENCY, 0 * s22, 2 + 0 * s22, 0 * s22, s22)
         self.assertAlmostEqual(mu, 1 / 0.95, delta=1e-9)
+        self.assertAlmostEqual(where, 0.1e9, delta=1e6)
+
+    def test_least_inside_sweep(self):
+        print("a unilateral two-port with |S22| of 0.995 at 14.6 GHz reads mu 1/0.995 there")
+        s22 = np.where((FREQUENCY > 1e9) & (FREQUENCY < 5e9), tank(FREQUENCY, 2.45e9), 0.5)
+        s22[1450] = 0.995
+        figures = self.sp(s22=s22, s12=0 * s22)
+        self.assertAlmostEqual(figures["mu_min"], 1 / 0.995, delta=1e-9)
+        self.assertAlmostEqual(figures["mu_min_ghz"], 14.6, delta=1e-6)
+
+    def test_stability_sweep_short_of_30_ghz_fails(self):
+        print("a two-port sweep that ends at 10 GHz fails")
+        frequency = np.linspace(0.1e9, 10e9, 991)
+        with self.assertRaises(lnameas.MeasureError):
+            lnameas.least_stability(frequency, *(0 * frequency + 0.5 + 0j for _ in range(4)))
 
     def test_unstable_reads_below_one(self):
         print("a unilateral two-port with |S22| of 1.2 at 5.1 GHz reads mu 1/1.2")
@@ -273,13 +305,43 @@ class Garbled(Folder):
             status = lnameas.main(arguments)
         return status, output.getvalue()
 
+    def run_sp(self, path, match=None):
+        match = match or write(self.folder, match_columns(), "lna_s11.dat")
+        return self.run_main(["sp", "--data", path, "--match", match])
+
     def test_good_file(self):
-        print("sp prints its four names in order and exits 0")
+        print("sp prints its five names in order and exits 0")
         path = write(self.folder, sp_columns())
-        status, text = self.run_main(["sp", "--data", path])
+        status, text = self.run_sp(path)
         self.assertEqual(status, 0)
         names = [line.split(" = ")[0] for line in text.splitlines()]
-        self.assertEqual(names, ["s11_db", "mu_min", "tank_peak_ghz", "s21_db"])
+        self.assertEqual(names, ["s11_db", "mu_min", "mu_min_ghz", "tank_peak_ghz", "s21_db"])
+
+    def test_match_from_one_port(self):
+        print("S11 comes from the one-port record (0.3), not the two-port one (0.2)")
+        path = write(self.folder, sp_columns())
+        match = write(self.folder, match_columns(0.3), "lna_s11.dat")
+        status, text = self.run_sp(path, match)
+        self.assertEqual(status, 0)
+        self.assertIn(f"s11_db = {20 * math.log10(0.3):.6g}", text)
+
+    def test_missing_match_fails(self):
+        print("a missing one-port record fails")
+        path = write(self.folder, sp_columns())
+        self.assertEqual(self.run_sp(path, os.path.join(self.folder, "none.dat"))[0], 1)
+
+    def test_garbled_match_fails(self):
+        print("a garbled one-port record fails")
+        path = write(self.folder, sp_columns())
+        match = write(self.folder, match_columns(), "lna_s11.dat", garble=10)
+        self.assertEqual(self.run_sp(path, match)[0], 1)
+
+    def test_match_outside_band_fails(self):
+        print("a one-port record that misses 2.40 to 2.48 GHz fails")
+        path = write(self.folder, sp_columns())
+        columns = match_columns()
+        columns["frequency"] = np.linspace(2.5e9, 2.8e9, 301)
+        self.assertEqual(self.run_sp(path, write(self.folder, columns, "lna_s11.dat"))[0], 1)
 
     def test_signoff_dir(self):
         print("noise reads lna_noise.dat in $SIGNOFF_DIR")
@@ -299,19 +361,20 @@ class Garbled(Folder):
     def test_missing_file(self):
         print("a missing data file fails, both benches")
         for bench in ("sp", "noise"):
-            status, _ = self.run_main([bench, "--data", os.path.join(self.folder, "none.dat")])
+            missing = os.path.join(self.folder, "none.dat")
+            status, _ = self.run_sp(missing) if bench == "sp" else self.run_main([bench, "--data", missing])
             self.assertEqual(status, 1)
 
     def test_missing_column(self):
         print("a missing column fails, both benches")
-        status, _ = self.run_main(["sp", "--data", write(self.folder, sp_columns(), drop="s21_im")])
+        status, _ = self.run_sp(write(self.folder, sp_columns(), drop="s21_im"))
         self.assertEqual(status, 1)
         path = write(self.folder, noise_columns(), "lna_noise.dat", drop="inoise_spectrum")
         self.assertEqual(self.run_main(["noise", "--data", path])[0], 1)
 
     def test_garbled_number(self):
         print("a garbled number fails, both benches")
-        status, _ = self.run_main(["sp", "--data", write(self.folder, sp_columns(), garble=400)])
+        status, _ = self.run_sp(write(self.folder, sp_columns(), garble=400))
         self.assertEqual(status, 1)
         path = write(self.folder, noise_columns(), "lna_noise.dat", garble=0)
         self.assertEqual(self.run_main(["noise", "--data", path])[0], 1)
@@ -320,27 +383,27 @@ class Garbled(Folder):
         print("a nan in the sweep fails")
         columns = sp_columns()
         columns["s22_re"][300] = float("nan")
-        self.assertEqual(self.run_main(["sp", "--data", write(self.folder, columns)])[0], 1)
+        self.assertEqual(self.run_sp(write(self.folder, columns))[0], 1)
 
     def test_short_row(self):
         print("a row cut short fails")
         path = write(self.folder, sp_columns())
         with open(path, "a") as handle:
-            handle.write(" 1.0001000000e+10  1.0e-01\n")
-        self.assertEqual(self.run_main(["sp", "--data", path])[0], 1)
+            handle.write(" 3.0001000000e+10  1.0e-01\n")
+        self.assertEqual(self.run_sp(path)[0], 1)
 
     def test_header_without_frequency(self):
         print("a header that does not start with frequency fails")
         columns = sp_columns()
         columns["time"] = columns.pop("frequency")
         columns = {"time": columns.pop("time"), **columns}
-        self.assertEqual(self.run_main(["sp", "--data", write(self.folder, columns)])[0], 1)
+        self.assertEqual(self.run_sp(write(self.folder, columns))[0], 1)
 
     def test_frequency_out_of_order(self):
         print("a frequency column that does not increase fails")
         columns = sp_columns()
         columns["frequency"] = columns["frequency"][::-1].copy()
-        self.assertEqual(self.run_main(["sp", "--data", write(self.folder, columns)])[0], 1)
+        self.assertEqual(self.run_sp(write(self.folder, columns))[0], 1)
 
     def test_empty_file(self):
         print("a header with no rows fails")

@@ -98,6 +98,39 @@ def headroom_lines(margins=None, nets=None, drop=(), extra=(), garble=None):
     return lines
 
 
+def lo_record(mixer=0.3, tail=0.3, dip=None, stop=4.1e-9, drop=None):
+    """LO-running margins as the deck writes them: each swings 50 mV above its least value."""
+    time = np.linspace(0, stop, 1026)
+    swing = 0.05 * (1 + np.sin(2 * math.pi * 2.44e9 * time)) / 2
+    columns = {"time": time,
+               "mixer_vds": 0.12 + mixer + swing, "mixer_vdsat": 0.12 + 0 * time,
+               "tail_vds": 0.13 + tail + swing[::-1], "tail_vdsat": 0.13 + 0 * time}
+    if dip is not None:
+        name, at, level = dip
+        inside = np.abs(time - at) < 20e-12
+        columns[f"{name}_vds"] = np.where(inside, columns[f"{name}_vdsat"] + level, columns[f"{name}_vds"])
+    return columns, drop
+
+
+def dac_record(step=4e-6, hold=125e-9, steps=None, tau=1e-9, stop=None, gaps=None, dips=()):
+    """A code count as the deck writes it: each level settles exponentially after its code edge."""
+    levels = np.arange(64) * step if steps is None else np.concatenate([[0.0], np.cumsum(steps)])
+    stop = 64 * hold if stop is None else stop
+    time = np.arange(0, stop + 1e-13, 0.25e-9)
+    code = np.minimum((time // hold).astype(int), 63)
+    since = time - code * hold
+    previous = levels[np.maximum(code - 1, 0)]
+    sink = levels[code] + (previous - levels[code]) * np.exp(-since / tau)
+    columns = {"time": time, "sink": sink}
+    devices = sorted(set(opmeas.DAC_LOW_DEVICES) | set(opmeas.DAC_HIGH_DEVICES))
+    for device in devices:
+        columns[f"gap_{device}"] = 0.3 + 0 * time
+    for device, at_code, level in dips:
+        inside = code == at_code
+        columns[f"gap_{device}"] = np.where(inside, level, columns[f"gap_{device}"])
+    return columns
+
+
 def comparator_record(offset, delay=0.54e-9, step=100e-12, rise=400e-12):
     """Held output that rises after the first strobe whose ramp input exceeds the offset."""
     time = np.arange(0, RAMP_END + 2e-9, step)
@@ -210,16 +243,21 @@ class Headroom(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp(prefix="opmeas")
         self.path = os.path.join(self.folder, "headroom.txt")
+        self.lo_path = os.path.join(self.folder, "headroom_lo.dat")
 
-    def measure(self, **kwargs):
+    def write(self, lo=None, lo_garble=None, **kwargs):
         with open(self.path, "w") as handle:
             handle.write("\n".join(headroom_lines(**kwargs)) + "\n")
-        return opmeas.headroom(self.path)
+        columns, drop = lo or lo_record()
+        write_table(self.lo_path, columns, garble=lo_garble, drop=drop)
 
-    def assertFails(self, **kwargs):
-        with open(self.path, "w") as handle:
-            handle.write("\n".join(headroom_lines(**kwargs)) + "\n")
-        self.assertEqual(run_main(["headroom", "--data", self.path])[0], 1)
+    def measure(self, lo=None, **kwargs):
+        self.write(lo, **kwargs)
+        return opmeas.headroom(self.path, self.lo_path)
+
+    def assertFails(self, lo=None, lo_garble=None, **kwargs):
+        self.write(lo, lo_garble, **kwargs)
+        self.assertEqual(run_main(["headroom", "--data", self.path, "--lo", self.lo_path])[0], 1)
 
     def test_outputs(self):
         print("IF common mode and differential at each code, with their signs")
@@ -229,6 +267,69 @@ class Headroom(unittest.TestCase):
         self.assertAlmostEqual(figures["if_cm63_v"], 1.24, places=9)
         self.assertAlmostEqual(figures["if_diff63_mv"], -60.0, places=6)
         self.assertAlmostEqual(figures["margin_mv"], 300.0, places=6)
+
+    def test_span_and_step(self):
+        print("code 0 at +80 mV and code 63 at -60 mV: span 70 mV, step 140/63 mV")
+        figures, _ = self.measure()
+        self.assertAlmostEqual(figures["span_mv"], 70.0, places=6)
+        self.assertAlmostEqual(figures["step_mv"], 140.0 / 63, places=6)
+
+    def test_swapped_dac_reads_negative_span(self):
+        print("a DAC that moves the wrong way reads a negative span")
+        figures, _ = self.measure(nets={0: (1.21, 1.27), 63: (1.30, 1.22)})
+        self.assertAlmostEqual(figures["span_mv"], -70.0, places=6)
+
+    def test_lo_margin_sets_least(self):
+        print("the transconductor's 40 mV with the LO running sets the least margin")
+        figures, where = self.measure(lo=lo_record(mixer=0.04))
+        self.assertAlmostEqual(figures["lo_margin_mv"], 40.0, delta=1e-3)
+        self.assertAlmostEqual(figures["margin_mv"], 40.0, delta=1e-3)
+        self.assertEqual(where, "xcore.xmix.xm1 with the LO running")
+
+    def test_lo_devices_both_orders(self):
+        print("mixer 60 mV and tail 90 mV, then the other way round")
+        figures, where = self.measure(lo=lo_record(mixer=0.06, tail=0.09))
+        self.assertAlmostEqual(figures["lo_margin_mv"], 60.0, delta=0.01)
+        self.assertEqual(where, "xcore.xmix.xm1 with the LO running")
+        figures, where = self.measure(lo=lo_record(mixer=0.09, tail=0.06))
+        self.assertAlmostEqual(figures["lo_margin_mv"], 60.0, delta=0.01)
+        self.assertEqual(where, "xcore.xlo.xm3 with the LO running")
+
+    def test_static_margin_below_lo(self):
+        print("a static 100 mV stays the least when the LO margins are 300 mV")
+        figures, where = self.measure(margins={(63, "xcore.xif.xm4"): 0.1})
+        self.assertAlmostEqual(figures["margin_mv"], 100.0, places=6)
+        self.assertAlmostEqual(figures["lo_margin_mv"], 300.0, delta=1e-3)
+        self.assertEqual(where, "xcore.xif.xm4 at code 63")
+
+    def test_lo_dip_inside_window(self):
+        print("a dip of the tail to 50 mV at 3 ns counts")
+        figures, _ = self.measure(lo=lo_record(dip=("tail", 3e-9, 0.05)))
+        self.assertAlmostEqual(figures["lo_margin_mv"], 50.0, delta=1e-3)
+
+    def test_lo_dip_before_window(self):
+        print("a dip to 50 mV at 1 ns, while the LO starts, is left out")
+        figures, _ = self.measure(lo=lo_record(dip=("tail", 1e-9, 0.05)))
+        self.assertAlmostEqual(figures["lo_margin_mv"], 300.0, delta=1e-3)
+
+    def test_short_lo_record_fails(self):
+        print("an LO record that ends at 3 ns fails")
+        self.assertFails(lo=lo_record(stop=3e-9))
+
+    def test_missing_lo_column_fails(self):
+        print("an LO record without the tail's vdsat fails")
+        self.assertFails(lo=lo_record(drop="tail_vdsat"))
+
+    def test_garbled_lo_record_fails(self):
+        print("an unreadable LO record fails")
+        self.assertFails(lo_garble=500)
+
+    def test_missing_lo_record_fails(self):
+        print("a missing LO record fails")
+        with open(self.path, "w") as handle:
+            handle.write("\n".join(headroom_lines()) + "\n")
+        self.assertEqual(run_main(["headroom", "--data", self.path, "--lo",
+                                   os.path.join(self.folder, "none.dat")])[0], 1)
 
     def test_worst_first(self):
         print("the least margin on the first device of code 0")
@@ -270,13 +371,13 @@ class Headroom(unittest.TestCase):
         self.assertAlmostEqual(figures["margin_mv"], 150.0, places=6)
 
     def test_command_line(self):
-        print("the post command prints the five figures in the deck's order")
-        with open(os.path.join(self.folder, "headroom.txt"), "w") as handle:
-            handle.write("\n".join(headroom_lines()) + "\n")
+        print("the post command prints the eight figures in order")
+        self.write()
         code, output = run_main(["headroom"], {"SIGNOFF_DIR": self.folder})
         self.assertEqual(code, 0)
         names = [line.split(" = ")[0] for line in output.splitlines() if " = " in line]
-        self.assertEqual(names, ["if_cm0_v", "if_diff0_mv", "if_cm63_v", "if_diff63_mv", "margin_mv"])
+        self.assertEqual(names, ["if_cm0_v", "if_diff0_mv", "if_cm63_v", "if_diff63_mv", "span_mv", "step_mv",
+                                 "lo_margin_mv", "margin_mv"])
 
     def test_missing_file(self):
         print("a missing operating-point file fails")
@@ -294,7 +395,8 @@ class Headroom(unittest.TestCase):
         print("a missing IF output fails")
         with open(self.path, "w") as handle:
             handle.write("\n".join(line for line in headroom_lines() if not line.startswith("63 v(if_n)")) + "\n")
-        self.assertEqual(run_main(["headroom", "--data", self.path])[0], 1)
+        write_table(self.lo_path, lo_record()[0])
+        self.assertEqual(run_main(["headroom", "--data", self.path, "--lo", self.lo_path])[0], 1)
 
     def test_unknown_device(self):
         print("a device that is not in the list fails")
@@ -310,7 +412,8 @@ class Headroom(unittest.TestCase):
         lines[5] = "0 " + lines[5]
         with open(self.path, "w") as handle:
             handle.write("\n".join(lines) + "\n")
-        self.assertEqual(run_main(["headroom", "--data", self.path])[0], 1)
+        write_table(self.lo_path, lo_record()[0])
+        self.assertEqual(run_main(["headroom", "--data", self.path, "--lo", self.lo_path])[0], 1)
 
     def test_repeated_value(self):
         print("a value given twice fails")
@@ -318,7 +421,8 @@ class Headroom(unittest.TestCase):
         lines.append(lines[4])
         with open(self.path, "w") as handle:
             handle.write("\n".join(lines) + "\n")
-        self.assertEqual(run_main(["headroom", "--data", self.path])[0], 1)
+        write_table(self.lo_path, lo_record()[0])
+        self.assertEqual(run_main(["headroom", "--data", self.path, "--lo", self.lo_path])[0], 1)
 
 
 class Comparator(unittest.TestCase):
@@ -426,6 +530,110 @@ class Comparator(unittest.TestCase):
         print("an unreadable number in the record fails")
         write_table(self.data, comparator_record(5e-3), garble=1000)
         self.assertEqual(run_main(["comparator", "--data", self.data, "--settings", self.settings])[0], 1)
+
+
+class Dac(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="opmeas")
+        self.data = os.path.join(self.folder, "dac_step.dat")
+        self.settings = os.path.join(self.folder, "dac_parameters.txt")
+        self.write_settings()
+
+    def write_settings(self, text="hold = 1.250000000000e-07\n"):
+        with open(self.settings, "w") as handle:
+            handle.write(text)
+
+    def measure(self, columns=None, garble=None, drop=None):
+        write_table(self.data, columns or dac_record(), garble=garble, drop=drop)
+        return opmeas.dac(self.data, self.settings)
+
+    def assertFails(self, columns=None, garble=None, drop=None):
+        write_table(self.data, columns or dac_record(), garble=garble, drop=drop)
+        self.assertEqual(run_main(["dac", "--data", self.data, "--settings", self.settings])[0], 1)
+
+    def test_even_steps(self):
+        print("64 codes of 4 uA: full scale 126 uA, every step 1.0 of the mean")
+        figures = self.measure()
+        self.assertAlmostEqual(figures["fs_ua"], 126.0, delta=1e-3)
+        self.assertAlmostEqual(figures["step_ua"], 4.0, delta=1e-4)
+        self.assertAlmostEqual(figures["step_lsb_ua"], 4.0, delta=1e-4)
+        self.assertAlmostEqual(figures["step_min"], 1.0, delta=1e-4)
+        self.assertAlmostEqual(figures["step_max"], 1.0, delta=1e-4)
+
+    def test_factor_of_two(self):
+        print("8 uA steps read 8 uA and a 252 uA full scale")
+        figures = self.measure(dac_record(step=8e-6))
+        self.assertAlmostEqual(figures["step_ua"], 8.0, delta=1e-4)
+        self.assertAlmostEqual(figures["fs_ua"], 252.0, delta=1e-3)
+
+    def test_missing_code(self):
+        print("an MSB of 31 units leaves codes 31 and 32 equal: least step 0")
+        steps = np.full(63, 4e-6)
+        steps[31] = 0.0
+        figures = self.measure(dac_record(steps=steps))
+        self.assertAlmostEqual(figures["step_mid_ua"], 0.0, delta=1e-4)
+        self.assertAlmostEqual(figures["step_min"], 0.0, delta=1e-4)
+
+    def test_large_step(self):
+        print("one step of 8 uA among 4 uA steps reads 8/(256/63) of the mean")
+        steps = np.full(63, 4e-6)
+        steps[10] = 8e-6
+        figures = self.measure(dac_record(steps=steps))
+        self.assertAlmostEqual(figures["step_max"], 8.0 / (256.0 / 63), delta=1e-4)
+        self.assertAlmostEqual(figures["step_min"], 4.0 / (256.0 / 63), delta=1e-4)
+
+    def test_settling(self):
+        print("a 4 uA carry with a 2 ns time constant settles to 0.77 uA in 3.3 ns")
+        figures = self.measure(dac_record(tau=2e-9))
+        self.assertAlmostEqual(figures["settle_ns"], 2 * math.log(4 / 0.77), delta=0.26)
+
+    def test_settling_doubles(self):
+        print("twice the time constant, twice the settling time")
+        short = self.measure(dac_record(tau=2e-9))["settle_ns"]
+        long = self.measure(dac_record(tau=4e-9))["settle_ns"]
+        self.assertAlmostEqual(long / short, 2.0, delta=0.15)
+
+    def test_margin_both_ends(self):
+        print("a 40 mV unit at code 0 and a 70 mV switch at code 63, then the other way round")
+        figures = self.measure(dac_record(dips=[("xmu3_0", 0, 0.04), ("xm46", 63, 0.07)]))
+        self.assertAlmostEqual(figures["margin_mv"], 40.0, delta=1e-6)
+        figures = self.measure(dac_record(dips=[("xmu3_0", 0, 0.07), ("xm46", 63, 0.04)]))
+        self.assertAlmostEqual(figures["margin_mv"], 40.0, delta=1e-6)
+
+    def test_off_switch_ignored(self):
+        print("a switch that is off at code 0 does not count there")
+        figures = self.measure(dac_record(dips=[("xm46", 0, -0.2)]))
+        self.assertAlmostEqual(figures["margin_mv"], 300.0, delta=1e-6)
+
+    def test_reversed_dac_fails(self):
+        print("a current that falls with the code fails")
+        self.assertFails(dac_record(step=-4e-6))
+
+    def test_short_record_fails(self):
+        print("a record that ends inside code 63 fails")
+        self.assertFails(dac_record(stop=63.5 * 125e-9))
+
+    def test_missing_column_fails(self):
+        print("a record without a switch's margin fails")
+        self.assertFails(drop="gap_xm57")
+
+    def test_garbled_fails(self):
+        print("an unreadable number fails")
+        self.assertFails(garble=100)
+
+    def test_missing_settings_fails(self):
+        print("a missing hold fails")
+        os.remove(self.settings)
+        self.assertFails()
+
+    def test_command_line(self):
+        print("the post command prints the eight figures in order")
+        write_table(self.data, dac_record())
+        code, output = run_main(["dac"], {"SIGNOFF_DIR": self.folder})
+        self.assertEqual(code, 0)
+        names = [line.split(" = ")[0] for line in output.splitlines() if " = " in line]
+        self.assertEqual(names, ["fs_ua", "step_ua", "step_lsb_ua", "step_mid_ua", "step_min", "step_max",
+                                 "settle_ns", "margin_mv"])
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 CELLS := lna lo_buffer mixer if_amp bias comparator dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN := lna lo_buffer mixer
+DRAWN := lna lo_buffer
 LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
 FOLDED := $(DRAWN:%=build/folded/%.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -3,17 +3,18 @@
 SHELL := /bin/bash
 CELLS := lna lo_buffer mixer if_amp bias comparator dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN := lna lo_buffer
+DRAWN := lna lo_buffer mixer
 LAYOUTS := $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
 FOLDED := $(DRAWN:%=build/folded/%.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 SIGNOFF_CONFIG := signoff/panif.toml
 JOBS ?= $(shell nproc)
+PYTHON_EXE ?= python3
 
 SIM := signoff sim $(SIGNOFF_CONFIG)
 
-.PHONY: all netlists logic layouts folded core typ corners crossings mc cal twice unit sar signoff pending cpu test clean
+.PHONY: all netlists logic layouts folded layout-plots core flow typ corners crossings mc cal twice unit sar signoff pending cpu test clean
 
 all: netlists logic layouts folded
 
@@ -45,6 +46,12 @@ layouts: $(LAYOUTS)
 
 folded: $(FOLDED)
 
+# Draw the layout pictures of the documents from the GDS
+layout-plots: layouts
+	@for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
+
 # Sign off the drawn cells alone
 core: netlists layouts
 	@for cell in $(DRAWN); do \
@@ -62,9 +69,14 @@ build/logic/offset_search.so: rtl/offset_search.sv rtl/offset_search_cosim.sv
 	  ../../../rtl/offset_search.sv > ../vlnggen.log 2>&1 || { tail -20 ../vlnggen.log; exit 1; }
 	mv build/logic/vlnggen/.so $@
 
-# Run the search's own testbench
+# Run the search's own testbench and its reset test
 sar:
 	bash tests/sar/run_tb.sh
+	sh tests/sar/run_reset.sh
+
+# Take the search through the OpenROAD flow on sky130hd
+flow:
+	sh flow/run.sh
 
 # Run the whole circuit at typical
 typ: all
@@ -107,9 +119,9 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# Print the CPU seconds of one frontend run and one cal run from the sign-off
+# Print the CPU seconds of one frontend, cal and poweron run from the sign-off
 cpu:
-	@for bench in frontend cal; do \
+	@for bench in frontend cal poweron; do \
 	  report=$$(ls build/signoff/panif/spec/$$bench/tt*/cputime.txt 2>/dev/null | head -1); \
 	  [ -n "$$report" ] || { echo "no CPU time recorded for $$bench"; exit 1; }; \
 	  echo "CPU seconds of one $$bench run at tt: $$(sed -n 's/.*= *//p' $$report)"; \

@@ -95,3 +95,114 @@ case breaks a binding row and minor where it breaks a figure or a procedure.
      - gm is held, and with it the input match. The LNA current is 2.5 mA at typical and is printed
        beside the noise figure at every corner.
      - lna_noise.id_ma at every corner
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and waveforms, its CI was rerun, and short runs were made at
+the corners and at one crossing. The findings below were each seen in that circuit. R19 and R20
+concern the model and the search's bench, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R12
+     - At ff, 105 C, 1.62 V with low resistors the least Vds - Vdsat was 23 mV (DAC switch on the low
+       IF output), the IF common mode 0.91 V and the conversion gain 34.4 dB. Under the strong-inversion
+       constant-gm bias every drop goes as 1/(mobility x R), so this crossing, not ss_hot, sets the
+       largest drops.
+     - serious
+     - The bias core now runs near weak inversion, where its current goes as n kT/q ln(K)/R and every
+       res_high_po drop as n kT/q, independent of mobility. At the crossing the least margin is
+       now 159 mV and the IF common mode 1.02 V.
+     - the row headroom_hot_low (headroom at ff_cold moved to 105 C and 1.62 V), and the crossings
+       record
+   * - R13
+     - The DAC spanned +-148 mV at tt, +-97 mV at ss_cold and +-207 mV at the crossing, a 2.1:1
+       spread, so at ss_cold the span was only 3.6 times the raw offset's sigma.
+     - serious
+     - The same bias change makes the span go as absolute temperature: +-158 mV at tt, +-122 mV at
+       ss_cold and +-189 mV at the crossing (1.54:1), with the reference resized to 9.8 units. The
+       span still comes from the constant-gm bias and tracks the IF load.
+     - the row dac_span (headroom.span_mv at least 4.5 sigma of the raw offset, 108 mV) at every
+       corner; the dac_step bench's figures in a tested post script
+   * - R14
+     - lna_sp loaded the LNA drain with a 50 ohm port, which is not its operating load.
+     - minor
+     - S11 is taken from a one-port run with port 2 open, so the LNA drives its tank and the mixer.
+       The two-port run is kept for mu and the tank's peak.
+     - lna_sp.s11_db and the unit tests of scripts/lnameas.py
+   * - R15
+     - The least mu fell on the last point of a sweep that ended at 10 GHz.
+     - minor
+     - The sweep runs to 30 GHz and prints where the least lies. It still lies at the top end (1.003
+       at 30 GHz), because mu tends to 1/|S22| from above as the output capacitance shorts port 2.
+       mu stays above 1 over the whole sweep, so the LNA was not changed.
+     - lna_sp.mu_min and mu_min_ghz at every corner
+   * - R16
+     - The headroom bench was a DC point with the LO idle, where both switches conduct.
+     - minor
+     - The bench also runs ten LO periods and takes the least Vds - Vdsat of the mixer's
+       transconductor and the LO buffer's tail over the last five. The least is 137 mV
+       (ss with low resistors, 105 C), against 245 mV at tt.
+     - headroom.lo_margin_mv, part of the headroom row
+   * - R17
+     - All seven schematics were devices joined only by net labels.
+     - serious
+     - The LNA, LO buffer and mixer are redrawn as circuits with wires, signal from left to right and
+       supplies at top and bottom. The IF amplifier, bias, comparator and DAC are not redrawn yet.
+     - the drawn cells' schematics, which LVS compares with their layouts
+   * - R18
+     - Magic extracts every finger as its own transistor, so the drawn core would raise the
+       whole-circuit run cost several times.
+     - serious
+     - Each drawn cell's extraction is folded back into one instance a device, with every wiring
+       capacitor kept (scripts/fold_fingers.py, run at build time). Capacitance-only extraction gives
+       every finger of a device the same nets, so the fold is exact.
+     - ``make test`` prints the CPU seconds of one frontend, cal and poweron run
+   * - R21
+     - A -65 dBm tone during the search left 11.8, 7.0 and 2.3 mV of residual at three tone phases,
+       against 2.3 mV without it.
+     - serious
+     - The search mutes the LNA (lna_on low pulls the cascode gate to vss) from the CAL_EN edge until
+       its last decision. The tone then moves the residual by less than 0.1 mV.
+     - the row offset_tone (cal run at tt with the tone until CAL_DONE) and the search's testbench,
+       which checks the mute at every strobe
+
+Cases from a second review of the plan
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - Resistor drops peak hot with low resistors, not at ss_hot, and the IF pair leaves saturation
+       there.
+     - serious
+     - The same case as R12, with the same fix.
+     - the row headroom_hot_low and the crossings record
+   * - P2
+     - A tone at the allowed -65 dBm during the search adds up to 11 mV at the comparator.
+     - serious
+     - The same case as R21. The LNA is muted, so the allowed level during the search stays at
+       -65 dBm.
+     - the row offset_tone
+   * - P3
+     - A wait before CAL_EN taken from a typical power-up run could be too short at the slow
+       corners.
+     - minor
+     - The datasheet's wait is 1 us after the supply passes 90%, held by a row at every corner. The
+       slowest start-up over the corners and the crossings is 0.38 us (ss, -40 C, 1.62 V).
+     - the row startup_wait, and the poweron bench, which raises CAL_EN 1 us after supply good

@@ -107,8 +107,8 @@ def fold(extracted, schematic, cell):
             raise FoldError(f"transistor without four nodes: '{line}'")
         drain, gate, source, bulk = nodes
 
-        # Drop dummies, whose every terminal is one net
-        if len(set(nodes)) == 1:
+        # Drop dummies, whose gate, drain and source are one net
+        if drain == gate == source:
             dropped += 1
             continue
         for key in ("w", "l", *JUNCTION_KEYS):

@@ -26,6 +26,7 @@ EXTRACTED = """* pair, extracted by Magic
 X0 out in tail vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.7 ps=4 w=2 l=0.15
 X1 tail in out vss sky130_fd_pr__nfet_01v8 ad=0.6 pd=3.5 as=0.4 ps=2.5 w=2 l=0.15
 X2 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0 ps=0 w=2 l=0.15
+X6 tail tail tail vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=2 l=0.15
 X3 tail bias vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=5 as=1 ps=5
 + w=2 l=0.5
 X4 vss bias tail vss sky130_fd_pr__nfet_01v8 ad=1 pd=5 as=1 ps=5 w=2 l=0.5
@@ -57,7 +58,7 @@ class Fold(unittest.TestCase):
         nodes, parameters = devices(text)["XM1"]
         self.assertEqual(nodes, ["out", "in", "tail", "vss"])
         self.assertEqual((parameters["w"], parameters["nf"], parameters["l"]), (4.0, 2.0, 0.15))
-        self.assertEqual(summary, {"fingers": 4, "instances": 2, "dummies": 1})
+        self.assertEqual(summary, {"fingers": 4, "instances": 2, "dummies": 2})
 
     def test_junctions_follow_their_nets(self):
         print("the drain area is the sum on out (0.5 + 0.4), the source on tail (0.7 + 0.6)")
@@ -75,7 +76,7 @@ class Fold(unittest.TestCase):
         self.assertEqual(found["XM2"][1]["w"], 4.0)
 
     def test_dummy_dropped(self):
-        print("the dummy with every terminal on vss is left out")
+        print("dummies with gate, drain and source on one net are left out, on vss and on tail")
         text, _ = self.fold()
         self.assertEqual(sum(line.startswith("XM") for line in text.splitlines()), 2)
 

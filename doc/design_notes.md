@@ -58,6 +58,23 @@ Reverse gain is not the cause.
 **The comparator had 12.5 mV of systematic offset.** The SR latch's held state loaded the two latch
 nodes unequally. Inverters now buffer the latch nodes ahead of the NAND latch.
 
+**The DAC's span spread 2.1:1 over the corners, and the drops peaked at the fast, hot, low-supply
+crossing.** With the bias core in strong inversion every current went as 1/(mobility x R^2), so the
+span and every resistor drop went as 1/(mobility x R): +-97 mV at ss_cold, +-207 mV and a 23 mV least
+margin at ff, 105 C, 1.62 V. The core's devices were widened to W/L = 40 (M1) and 160 (M2), near weak
+inversion at 10 uA, where the current goes as n kT/q ln(K)/R and the drops as n kT/q. Tried as a
+scratch edit of the netlist at tt, ss_cold and the crossing: W = 40/160 um at L = 1 gave a span ratio
+of 0.77 (cold) and 1.21 (crossing) to tt, and four times those widths gave 0.77 and 1.22, so the
+smaller pair was kept. R1 went from 16.7 to 4.1 um to hold 10 uA at tt, and the DAC reference from
+10.4 to 9.8 units for 5 mV steps. The spans are now +-158 mV at tt, +-122 mV at ss_cold and +-189 mV
+at the crossing, where the least margin is 159 mV and the IF common mode 1.02 V. The LNA draws
+1.69 mA at ss_cold (1.45 mA before) and 2.69 mA at ss_hot.
+
+**The DAC span row.** The search can only null an offset that lies inside the span. Over the ten
+mismatch samples at tt the raw offset had a standard deviation of 23.9 mV (`signoff sim
+signoff/panif.toml cal --corner tt`, schematic netlists of the weak-inversion bias), so 4.5 sigma is
+108 mV. That is the limit of the dac_span row at every corner. The least span is 122 mV, at ss_cold.
+
 **DAC units had 40 mV of margin at ss_cold.** A longer reference resistor (19 um, I x R about
 0.37 V) gives 79 mV or more at every corner.
 
@@ -101,3 +118,43 @@ bench now uses a 12 ps maximum step, still more than 30 steps per LO period, and
 21 December 2026 (schematic netlists of that day, `signoff sim signoff/panif.toml twice --corner tt`)
 the first search took 0.851 us and left 2.39 mV. CAL_DONE fell 78.3 ns after the second edge, the
 second search took 0.860 us and left 2.35 mV. No mismatch was drawn in this run.
+
+## Drawn core
+
+**Magic's sky130 generator contacts the gate of each finger at one end only at L = 0.15 um.** The
+contacts alternate between the top and bottom of the fingers. In the LO buffer a poly bar joins the
+two fingers of each pair unit at one end. In the LNA both ends of the device carry a gate bus, so
+every finger is contacted, at one end.
+
+**The generator's unused single-finger gate pads broke metal1's minimum area.** Each pad is
+0.29 x 0.23 um. The layout scripts widen every unused pad in the top cell.
+
+**A via1 on a gate pad sat 0.115 um from the drain strips.** The via lands 0.045 um further out.
+
+**Port labels on small metal4 squares broke met4.4a, and a label on a MIM plate fell into a subcell.**
+Each label now sits on a metal pad of its own, painted in the top cell.
+
+**The LNA's first LVS run found 129 transistors against 5.** Every strip that joins a finger of M1's
+drain to M2's source was a net of its own. A metal2 bar across the mid strips joins them.
+
+**Each MIM cell carries its bottom plate up to metal4 on one side, which a top-plate feed would
+short.** C1, C3 and C4 are mirrored so that the strip faces away from the feed.
+
+**A rerun in a folder that still held the cell's .mag wrote an empty GDS.** Magic loaded the old cell
+without its subcells. The scripts save no .mag, and the Makefile runs each in an emptied folder.
+
+**The drawn LNA missed S11 at ss_cold (-7.8 dB) and lost 1.3 to 2.9 dB of gain.** The extraction adds
+about 50 fF from the RF input to the substrate (C1's bottom plate) and 30 fF on the gate, which
+lowers the real part of the input impedance. Ls and Lg were swept on the extracted LNA at all four
+corners (`signoff sim signoff/panif.toml lna_sp lna_noise --at lg_value=... --at ls_value=...`).
+Ls = 0.7 nH and Lg = 6.1 nH give S11 of -11.4 dB at ss_cold and lower the noise figure at every
+corner (3.79 dB at ss_hot, 2.78 dB at tt), and Ld = 2.05 nH puts the tank's peak back near
+2.45 GHz at tt. The optimiser's Ls (0.498 nH) had assumed a 50 ohm real part that the lossless gate
+path of the schematic never reached.
+
+**Magic extracts every finger as its own transistor.** The LNA comes out as 254 transistors and the LO
+buffer as 61, against 6 and 13 in their schematics. scripts/fold_fingers.py folds each group of
+fingers with the same model, length, gate, body and diffusion nets into one instance with the summed
+width, the finger count and the junction areas summed on their own nets, and names it after the
+schematic's device, so that the benches' probes still reach it. Dummies, whose every terminal is on
+vss, are left out. The wiring capacitors are kept as they are.

@@ -88,8 +88,8 @@ corners: all
 
 # Run the shortest bench of each block at the crossings of the ranges, outside the sign-off
 crossings: all
-	signoff sim benches/crossings.toml lna_noise lna_sp startup headroom comparator_offset frontend \
-	  -j $(JOBS) --out build/crossings
+	signoff sim benches/crossings.toml lna_noise lna_sp startup headroom comparator_offset \
+	  lna_block lo_buffer_block mixer_block frontend -j $(JOBS) --out build/crossings
 
 # Run the offset search over the mismatch samples of the rows
 mc: all

@@ -38,5 +38,6 @@ let i_vdd = i(vsupply)
 set wr_singlescale
 set wr_vecnames
 wrdata ifmeas.dat if_p if_n rf_in cal_en cal_done vdd i_vdd
+rusage time > cputime.txt
 .endc
 .end

@@ -73,6 +73,7 @@ build/logic/offset_search.so: rtl/offset_search.sv rtl/offset_search_cosim.sv
 sar:
 	bash tests/sar/run_tb.sh
 	sh tests/sar/run_reset.sh
+	sh tests/sar/run_sar_bench.sh
 
 # Take the search through the OpenROAD flow on sky130hd
 flow:

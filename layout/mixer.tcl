@@ -2,7 +2,7 @@
 
 # Set device sizes (um)
 set load_w 1.41
-set load_l 2.05
+set load_l 2.6
 set feed_w 0.35
 set feed_l 20
 set finger_w 5

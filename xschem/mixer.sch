@@ -56,16 +56,16 @@ C {ipin.sym} 320 -20 0 1 {name=p5 lab=lo_n}
 C {opin.sym} 320 -100 0 0 {name=p6 lab=if_p}
 C {opin.sym} 320 -70 0 0 {name=p7 lab=if_n}
 C {ipin.sym} -560 220 0 0 {name=p8 lab=ibias}
-C {sky130_fd_pr/res_high_po.sym} -160 -150 0 0 {name=R3 W=1.41 L=2.05 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -160 -150 0 0 {name=R3 W=1.41 L=2.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -180 -150 0 0 {name=l1 lab=vss}
 T {load, matched to R2} -330 -175 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 160 -150 0 1 {name=R2 W=1.41 L=2.05 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 160 -150 0 1 {name=R2 W=1.41 L=2.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 180 -150 0 1 {name=l2 lab=vss}
-T {load, 750 ohm,
-0.3 V drop at typical} 220 -175 0 0 0.15 0.15 {}
+T {load, about 870 ohm, 0.35 V drop at typical;
+holds 9 dB of conversion gain hot with low resistors} 220 -175 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 1 0 {name=C2 model=cap_mim_m3_1 W=50 L=53 MF=1 spiceprefix=X}
 T {5.3 pF across the loads,
-IF pole near 20 MHz} -60 -215 0 0 0.15 0.15 {}
+IF pole near 17 MHz} -60 -215 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -180 -20 0 0 {name=M2 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

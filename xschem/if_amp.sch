@@ -29,7 +29,7 @@ C {lab_pin.sym} 260 230 0 0 {name=l6 lab=source_n}
 C {lab_pin.sym} 220 200 0 0 {name=l7 lab=in_n}
 C {lab_pin.sym} 260 200 0 0 {name=l8 lab=vss}
 T {input pair, matched to M1} 280 235 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 200 0 0 {name=M3 W=20 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 480 200 0 0 {name=M3 W=30 L=0.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -37,8 +37,8 @@ C {lab_pin.sym} 500 170 0 0 {name=l9 lab=source_p}
 C {lab_pin.sym} 500 230 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 460 200 0 0 {name=l11 lab=ibias}
 C {lab_pin.sym} 500 200 0 0 {name=l12 lab=vss}
-T {split tail, 0.35 mA} 520 235 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=M4 W=20 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {split tail, 0.35 mA, wide for headroom with slow devices and low resistors at 105 C} 520 235 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=M4 W=30 L=0.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 740 230 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 700 200 0 0 {name=l15 lab=ibias}
 C {lab_pin.sym} 740 200 0 0 {name=l16 lab=vss}
 T {split tail slice} 760 235 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 200 0 0 {name=M5 W=20 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 960 200 0 0 {name=M5 W=30 L=0.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 980 230 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 940 200 0 0 {name=l19 lab=ibias}
 C {lab_pin.sym} 980 200 0 0 {name=l20 lab=vss}
 T {split tail, matched to M3} 1000 235 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M6 W=20 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M6 W=30 L=0.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 1220 230 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 1180 200 0 0 {name=l23 lab=ibias}
 C {lab_pin.sym} 1220 200 0 0 {name=l24 lab=vss}
 T {split tail slice} 1240 235 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M7 W=2.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M7 W=3.75 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

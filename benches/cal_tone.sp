@@ -13,7 +13,7 @@ rlon lo_n_source lo_n 50
 * RF port, 50 ohm, -65 dBm available at 2.442 GHz from the start until CAL_DONE rises
 * The generator is switched off by CAL_DONE so that the offset window after it holds no IF tone.
 .param tone_phase=0
-brf rf_source 0 v = 0.3557m*sin(2*pi*2.442g*time + tone_phase*pi/180)*(v(cal_done) < {vdd/2} ? 1 : 0)
+brf rf_source 0 v = 0.3557m*sin(2*pi*2.442g*time + {tone_phase}*pi/180)*(v(cal_done) < {vdd/2} ? 1 : 0)
 rrf rf_source rf_in 50
 
 * Clock and controls through 50 ohm, 100 ps edges

@@ -32,11 +32,17 @@ cdone cal_done 0 10f
 .control
 set num_threads=1
 save v(if_p) v(if_n) v(rf_in) v(cal_en) v(cal_done) v(vdd) i(vsupply)
+save v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
 tran 10p 1.56u 0 12p
 let i_vdd = i(vsupply)
+
+* Read the DAC code for the calibration record
+let half = v(vdd)/2
+let code = 32*(v(xdut.code5) gt half) + 16*(v(xdut.code4) gt half) + 8*(v(xdut.code3) gt half)
+let code = code + 4*(v(xdut.code2) gt half) + 2*(v(xdut.code1) gt half) + (v(xdut.code0) gt half)
 set wr_singlescale
 set wr_vecnames
-wrdata ifmeas.dat if_p if_n rf_in cal_en cal_done vdd i_vdd
+wrdata ifmeas.dat if_p if_n rf_in cal_en cal_done vdd i_vdd code
 rusage time > cputime.txt
 .endc
 .end

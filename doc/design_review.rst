@@ -149,8 +149,8 @@ concern the model and the search's bench, which are not built yet.
      - The headroom bench was a DC point with the LO idle, where both switches conduct.
      - minor
      - The bench also runs ten LO periods and takes the least Vds - Vdsat of the mixer's
-       transconductor and the LO buffer's tail over the last five. The least is 137 mV
-       (ss with low resistors, 105 C), against 245 mV at tt.
+       transconductor and the LO buffer's tail over the last five. The least is 184 mV at
+       ss_cold and 149 mV over the crossings (ss with low resistors, 105 C), against 252 mV at tt.
      - headroom.lo_margin_mv, part of the headroom row
    * - R17
      - All seven schematics were devices joined only by net labels.

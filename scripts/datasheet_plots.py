@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+"""Plots of the datasheet from a signoff sim folder"""
+
+import argparse
+import csv
+import os
+import sys
+
+import numpy as np
+
+from wrdata import MeasureError, load
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+BAND_GHZ = (2.40, 2.48)
+S11_LIMIT_DB = -8.0
+
+
+def row_values(path, row):
+    """Figures of one row by corner, from signoff's values.csv."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no values file {path}")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        for needed in ("row", "where", "value"):
+            if needed not in (reader.fieldnames or []):
+                raise MeasureError(f"{path}: no column {needed}")
+        for record in reader:
+            if record["row"] != row:
+                continue
+            try:
+                values[record["where"]] = float(record["value"])
+            except ValueError:
+                raise MeasureError(f"{path}: '{record['value']}' of {row} at {record['where']} is not a number")
+    missing = [corner for corner in CORNERS if corner not in values]
+    if missing:
+        raise MeasureError(f"{path}: no {row} at {', '.join(missing)}")
+    return [values[corner] for corner in CORNERS]
+
+
+def s11_curves(folder):
+    """|S11| in dB against frequency in GHz for each corner."""
+    curves = {}
+    for corner in CORNERS:
+        data = load(os.path.join(folder, "lna_sp", corner, "lna_s11.dat"), ["s11_re", "s11_im"],
+                    scale="frequency", least_rows=10)
+        magnitude = np.hypot(data["s11_re"], data["s11_im"])
+        curves[corner] = (data["frequency"] / 1e9, 20 * np.log10(magnitude))
+    return curves
+
+
+def calibration_record(folder, corner="tt"):
+    """Time in us, IF differential in mV, the DAC code, and the CAL_EN and CAL_DONE levels."""
+    data = load(os.path.join(folder, "frontend", corner, "ifmeas.dat"),
+                ["if_p", "if_n", "cal_en", "cal_done", "code", "vdd"])
+    return (data["time"] * 1e6, (data["if_p"] - data["if_n"]) * 1e3, data["code"],
+            data["cal_en"] / data["vdd"], data["cal_done"] / data["vdd"])
+
+
+def lna_currents(folder):
+    """LNA drain current in mA at each corner, from the noise runs' printed figures."""
+    currents = []
+    for corner in CORNERS:
+        path = os.path.join(folder, "lna_noise", corner, "post.log")
+        if not os.path.isfile(path):
+            raise MeasureError(f"no noise run log {path}")
+        with open(path) as handle:
+            found = [line.split("=", 1)[1] for line in handle if line.split("=", 1)[0].strip() == "id_ma"]
+        if len(found) != 1:
+            raise MeasureError(f"{path}: expected one id_ma line, found {len(found)}")
+        try:
+            currents.append(float(found[0]))
+        except ValueError:
+            raise MeasureError(f"{path}: id_ma '{found[0].strip()}' is not a number")
+    return currents
+
+
+def plot_s11(curves, path):
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner, (frequency, s11) in curves.items():
+        axes.plot(frequency, s11, label=corner)
+    axes.axvspan(*BAND_GHZ, color="0.9")
+    axes.axhline(S11_LIMIT_DB, color="k", linestyle="--", linewidth=1)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("S11 (dB)")
+    axes.legend(loc="lower left", fontsize=8)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def plot_corners(noise_figure, gain, current, path):
+    import matplotlib.pyplot as plt
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7, 3.2))
+    positions = np.arange(len(CORNERS))
+    left.bar(positions, noise_figure, color="tab:blue")
+    for position, value, drain in zip(positions, noise_figure, current):
+        left.text(position, value, f"{drain:.2f} mA", ha="center", va="bottom", fontsize=7)
+    left.axhline(5.0, color="k", linestyle="--", linewidth=1)
+    left.set_ylabel("LNA noise figure (dB)")
+    right.bar(positions, gain, color="tab:green")
+    right.axhline(30.0, color="k", linestyle="--", linewidth=1)
+    right.set_ylabel("conversion gain (dB)")
+    for axes in (left, right):
+        axes.set_xticks(positions, CORNERS, fontsize=8)
+        axes.grid(True, axis="y", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def plot_calibration(record, path):
+    import matplotlib.pyplot as plt
+
+    time, offset, code, enable, done = record
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    axes.plot(time, offset, color="tab:blue", linewidth=0.6)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("IF_P - IF_N (mV)", color="tab:blue")
+    axes.set_ylim(-200, 200)
+    codes = axes.twinx()
+    codes.step(time, code, where="post", color="tab:red")
+    codes.plot(time, enable * 63, color="0.5", linestyle=":", label="CAL_EN")
+    codes.plot(time, done * 63, color="k", linestyle="--", label="CAL_DONE")
+    codes.set_ylabel("DAC code", color="tab:red")
+    codes.set_ylim(-2, 66)
+    codes.legend(loc="lower right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", help="the spec folder that signoff sim wrote")
+    parser.add_argument("out", help="folder for the PNG files")
+    args = parser.parse_args(argv)
+    values = os.path.join(args.runs, "values.csv")
+    try:
+        print("datasheet_plots: reading the runs")
+        curves = s11_curves(args.runs)
+        noise_figure = row_values(values, "nf")
+        gain = row_values(values, "conv_gain")
+        current = lna_currents(args.runs)
+        record = calibration_record(args.runs)
+    except MeasureError as error:
+        print(f"datasheet_plots: {error}", file=sys.stderr)
+        return 1
+    os.makedirs(args.out, exist_ok=True)
+    plot_s11(curves, os.path.join(args.out, "s11.png"))
+    plot_corners(noise_figure, gain, current, os.path.join(args.out, "corners.png"))
+    plot_calibration(record, os.path.join(args.out, "calibration.png"))
+    print(f"datasheet_plots: wrote s11.png, corners.png and calibration.png in {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -28,6 +28,16 @@ top one carried body effect, so the bias cell's PMOS output fell into triode. A 
 resistor in series with one diode now lifts the input common mode by about 0.5 V, with the node at
 1.25 V.
 
+**At the fast, hot, low-supply crossing the mixer alone gave 8.3 dB against its 9 dB row.** The
+weak-inversion bias gives the mixer less current than the old core there, and the load resistors are
+at their low corner. The loads went from 2.05 to 2.6 um (about 750 to 870 ohm), which gives 9.5 dB
+there and moves the whole circuit from 32.0 to 33.0 dB at that crossing.
+
+**The larger mixer drop left the IF amplifier's split tails 42 mV of Vds - Vdsat at ss, 105 C, 1.62 V
+with low resistors.** Slow devices raise the input pair's Vgs while low resistors raise its current,
+so the tails' drains sit lowest there. The four tail slices went from W = 20 to 30 um and the
+reference from 2.5 to 3.75 um, keeping the 16:1 ratio, which gives 83 mV.
+
 ## LNA
 
 **Plain ngspice disagreed with sign-off by 10 mV of threshold.** The kit's spinit and the sign-off
@@ -158,3 +168,18 @@ fingers with the same model, length, gate, body and diffusion nets into one inst
 width, the finger count and the junction areas summed on their own nets, and names it after the
 schematic's device, so that the benches' probes still reach it. Dummies, whose every terminal is on
 vss, are left out. The wiring capacitors are kept as they are.
+
+## Offset search under an RF tone
+
+**A -65 dBm tone during the search took most of the residual budget.** With the tone at 2.442 GHz
+present from the start, three tone phases left 11.8, 7.0 and 2.3 mV at tt against 2.3 mV without it,
+because the LNA's 36 dB of chain gain put about 11 mV of IF tone on the comparator's input. The search
+now drives lna_on low from the CAL_EN edge to its last decision, and the LNA's inverter pulls the
+cascode gate to vss, which leaves the drain tank and the mixer's operating point as they were.
+
+With the mute, `signoff sim signoff/panif.toml cal_tone --corner tt --at tone_phase=120,240` (design
+of commit d5b8f94) left 2.75 and 2.69 mV, and the cal_tone run at phase 0 in an earlier state of the
+same day left 2.75 mV. Without a tone the mute moves the calibrated offset by less than 0.5 mV. On
+the first three mismatch samples at tt, with the LNA and LO buffer extracted, a copy with lna_on tied
+high left +14.63, -0.57 and -0.69 mV and the muted circuit +15.07, -0.82 and -0.20 mV (signed values
+read from the two runs' records with scripts/ifmeas.py).

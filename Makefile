@@ -29,7 +29,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # Draw the core cells in Magic, each in a folder of its own
 # Magic's device generators write their subcells into the current folder.
 define drawn_cell
-build/layout/$(1)/$(1).gds: layout/$(1).tcl
+build/layout/$(1)/$(1).gds: layout/$(1).tcl layout/draw.tcl
 	rm -rf build/layout/$(1) && mkdir -p build/layout/$(1)
 	cd build/layout/$(1) && $(MAGIC) ../../../layout/$(1).tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s $$@ || { echo "magic wrote no GDS for $(1)"; exit 1; }

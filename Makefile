@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 
 SIM := signoff sim $(SIGNOFF_CONFIG)
 
-.PHONY: all netlists logic layouts folded layout-plots core flow typ corners crossings mc cal twice unit sar signoff pending cpu test clean
+.PHONY: all netlists logic layouts folded layout-plots datasheet core flow typ corners crossings mc cal twice unit sar signoff pending cpu test clean
 
 all: netlists logic layouts folded
 
@@ -45,6 +45,11 @@ $(foreach cell,$(DRAWN),$(eval $(call drawn_cell,$(cell))))
 layouts: $(LAYOUTS)
 
 folded: $(FOLDED)
+
+# Run the benches of the datasheet's plots at every corner and draw them
+datasheet: all layout-plots
+	signoff sim $(SIGNOFF_CONFIG) lna_noise lna_sp frontend --samples 0 -j $(JOBS) --out build/datasheet
+	python3 scripts/datasheet_plots.py build/datasheet/spec doc
 
 # Draw the layout pictures of the documents from the GDS
 layout-plots: layouts

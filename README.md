@@ -97,9 +97,8 @@ built yet.
 You need the tools of the SKY130 analog flow on your PATH (ngspice 45 with XSPICE and d_cosim,
 xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD and the
 OpenROAD flow scripts in `$FLOW_HOME`, Python 3 with NumPy, and Matplotlib for `make datasheet`) and
-the kit under `$PDK_ROOT`. You also
-need `signoff`, the sign-off command of this project, which runs every bench at every corner and
-holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. A last
+the kit under `$PDK_ROOT`. You also need `signoff`, the sign-off command of this project, which runs
+every bench at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. A last
 line of `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
 
 | Command | What it does |

@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 
 SIM := signoff sim $(SIGNOFF_CONFIG)
 
-.PHONY: all netlists logic layouts folded layout-plots datasheet core flow typ corners crossings mc cal twice unit sar signoff pending cpu test clean
+.PHONY: all netlists logic layouts folded layout-plots datasheet core flow model typ corners crossings mc cal twice unit sar signoff pending cpu test clean
 
 all: netlists logic layouts folded
 
@@ -91,6 +91,10 @@ typ: all
 # Run every corner of the short benches and the whole circuit, without mismatch
 corners: all
 	$(SIM) lna_noise lna_sp startup headroom frontend --samples 0 -j $(JOBS) --out build/corners
+
+# Run the block benches, the transistor chain and the real-number model at every corner
+model: all
+	$(SIM) model -j $(JOBS) --out build/model
 
 # Run the shortest bench of each block at the crossings of the ranges, outside the sign-off
 crossings: all

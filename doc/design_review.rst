@@ -100,8 +100,8 @@ Review of the first circuit
 ---------------------------
 
 The first circuit was read as netlists and waveforms, its CI was rerun, and short runs were made at
-the corners and at one crossing. The findings below were each seen in that circuit. R19 and R20
-concern the model and the search's bench, which are not built yet.
+the corners and at one crossing. R12 to R18 and R21 were each seen in that circuit. R19 and R20
+were found by reading the plan for the model and the search's bench, before either was built.
 
 .. list-table::
    :header-rows: 1
@@ -166,6 +166,22 @@ concern the model and the search's bench, which are not built yet.
        capacitor kept (scripts/fold_fingers.py, run at build time). Capacitance-only extraction gives
        every finger of a device the same nets, so the fold is exact.
      - ``make test`` prints the CPU seconds of one frontend, cal and poweron run
+   * - R19
+     - A DAC whose MSB has 31 units leaves codes 31 and 32 equal. Neither the model's gain row nor
+       the residual row notices it, so the planned circuit fault could not move a figure of the
+       model.
+     - serious
+     - The model bench measures the DAC's IF output at all 64 codes at each corner, and a row holds
+       every step between 0.5 and 1.5 times the mean step.
+     - the rows dac_steps_low and dac_steps_high, and the planted fault dac_msb_31_units, which
+       dac_steps_low catches while model_gain passes
+   * - R20
+     - The search's bench runs in a folder of its own and cannot read the DAC steps that the model
+       bench measures, because benches share no results.
+     - serious
+     - The search's bench models the DAC as 63 ideal unit currents with a drawn unit mismatch of 1%
+       sigma and says so. The measured transfer is judged by the model's own rows.
+     - the row logic_bench (tests/sar/tb_sar_bench.sv) and the planted fault sar_dropped_restart
    * - R21
      - A -65 dBm tone during the search left 11.8, 7.0 and 2.3 mV of residual at three tone phases,
        against 2.3 mV without it.

@@ -4,275 +4,317 @@ K {}
 V {}
 S {}
 E {}
-T {StrongARM comparator with SR latch} -400 -800 0 0 0.4 0.4 {}
-C {iopin.sym} -400 -700 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -670 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -640 0 0 {name=p3 lab=in_p}
-C {ipin.sym} -400 -610 0 0 {name=p4 lab=in_n}
-C {ipin.sym} -400 -580 0 0 {name=p5 lab=clk}
-C {opin.sym} -400 -550 0 0 {name=p6 lab=out_p}
-C {opin.sym} -400 -520 0 0 {name=p7 lab=out_n}
-T {clock buffer} -400 -400 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -250 0 0 {name=M20 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {StrongARM comparator with SR latch} 0 -720 0 0 0.4 0.4 {}
+C {iopin.sym} 0 -500 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 0 300 0 1 {name=p2 lab=vss}
+C {ipin.sym} 800 -270 0 0 {name=p3 lab=in_p}
+C {ipin.sym} 1200 -270 0 1 {name=p4 lab=in_n}
+C {ipin.sym} 100 -300 0 0 {name=p5 lab=clk}
+C {opin.sym} 2860 -400 0 0 {name=p6 lab=out_p}
+C {opin.sym} 2860 100 0 0 {name=p7 lab=out_n}
+N 0 -500 200 -500 {lab=vdd}
+N 200 -500 340 -500 {lab=vdd}
+N 340 -500 560 -500 {lab=vdd}
+N 560 -500 720 -500 {lab=vdd}
+N 720 -500 900 -500 {lab=vdd}
+N 900 -500 1100 -500 {lab=vdd}
+N 1100 -500 1280 -500 {lab=vdd}
+N 1280 -500 1440 -500 {lab=vdd}
+N 1440 -500 1640 -500 {lab=vdd}
+N 1640 -500 1740 -500 {lab=vdd}
+N 1740 -500 1840 -500 {lab=vdd}
+N 1840 -500 1940 -500 {lab=vdd}
+N 1940 -500 2140 -500 {lab=vdd}
+N 2140 -500 2300 -500 {lab=vdd}
+N 2300 -500 2540 -500 {lab=vdd}
+N 2540 -500 2700 -500 {lab=vdd}
+N 0 300 200 300 {lab=vss}
+N 200 300 340 300 {lab=vss}
+N 340 300 1000 300 {lab=vss}
+N 1000 300 1640 300 {lab=vss}
+N 1640 300 1740 300 {lab=vss}
+N 1740 300 1840 300 {lab=vss}
+N 1840 300 1940 300 {lab=vss}
+N 1940 300 2140 300 {lab=vss}
+N 2140 300 2540 300 {lab=vss}
+T {clock buffer} 100 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 180 -350 0 0 {name=M20 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -380 -280 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -420 -250 0 0 {name=l2 lab=clk}
-C {lab_pin.sym} -380 -220 0 1 {name=l3 lab=clk_b}
-C {lab_pin.sym} -380 -250 0 1 {name=l4 lab=vdd}
-T {first stage, light load on the logic bridge} -330 -270 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -100 0 0 {name=M21 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 200 -350 0 1 {name=l1 lab=vdd}
+T {first stage, light load
+on the logic bridge} 20 -450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 180 -250 0 0 {name=M21 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -380 -130 0 1 {name=l5 lab=clk_b}
-C {lab_pin.sym} -420 -100 0 0 {name=l6 lab=clk}
-C {lab_pin.sym} -380 -70 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} -380 -100 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -400 100 0 0 {name=M22 W=4 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 200 -250 0 1 {name=l2 lab=vss}
+N 200 -380 200 -500 {lab=vdd}
+N 200 -220 200 300 {lab=vss}
+N 100 -300 160 -300 {lab=clk}
+N 160 -350 160 -300 {lab=clk}
+N 160 -300 160 -250 {lab=clk}
+N 200 -320 200 -300 {lab=clk_b}
+N 200 -300 200 -280 {lab=clk_b}
+N 200 -300 300 -300 {lab=clk_b}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -350 0 0 {name=M22 W=4 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -380 70 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} -420 100 0 0 {name=l10 lab=clk_b}
-C {lab_pin.sym} -380 130 0 1 {name=l11 lab=strobe}
-C {lab_pin.sym} -380 100 0 1 {name=l12 lab=vdd}
-T {drives the tail and four precharge gates} -330 80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 250 0 0 {name=M23 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 340 -350 0 1 {name=l3 lab=vdd}
+T {drives the tail and
+four precharge gates} 360 -450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -250 0 0 {name=M23 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -380 220 0 1 {name=l13 lab=strobe}
-C {lab_pin.sym} -420 250 0 0 {name=l14 lab=clk_b}
-C {lab_pin.sym} -380 280 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} -380 250 0 1 {name=l16 lab=vss}
-T {latch: a falls first when in_p > in_n} 300 -800 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -600 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 340 -250 0 1 {name=l4 lab=vss}
+N 340 -380 340 -500 {lab=vdd}
+N 340 -220 340 300 {lab=vss}
+N 300 -350 300 -300 {lab=clk_b}
+N 300 -300 300 -250 {lab=clk_b}
+N 340 -320 340 -300 {lab=strobe}
+N 340 -300 340 -280 {lab=strobe}
+N 340 -300 480 -300 {lab=strobe}
+N 480 -470 480 -370 {lab=strobe}
+N 480 -370 480 -300 {lab=strobe}
+N 480 -300 480 -180 {lab=strobe}
+N 480 -470 680 -470 {lab=strobe}
+N 480 -370 520 -370 {lab=strobe}
+N 480 -180 960 -180 {lab=strobe}
+C {lab_pin.sym} 480 -300 0 1 {name=l34 lab=strobe}
+T {latch: a falls first when in_p > in_n} 540 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -470 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 -630 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 280 -600 0 0 {name=l18 lab=strobe}
-C {lab_pin.sym} 320 -570 0 1 {name=l19 lab=a}
-C {lab_pin.sym} 320 -600 0 1 {name=l20 lab=vdd}
-T {precharge} 370 -620 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=M5 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 720 -470 0 1 {name=l5 lab=vdd}
+T {precharge} 660 -540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 920 -470 0 1 {name=M5 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 -630 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 580 -600 0 0 {name=l22 lab=b}
-C {lab_pin.sym} 620 -570 0 1 {name=l23 lab=a}
-C {lab_pin.sym} 620 -600 0 1 {name=l24 lab=vdd}
-T {regeneration} 670 -620 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -600 0 0 {name=M6 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 900 -470 0 0 {name=l6 lab=vdd}
+T {regeneration} 960 -540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 -370 0 1 {name=M3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 -630 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 880 -600 0 0 {name=l26 lab=a}
-C {lab_pin.sym} 920 -570 0 1 {name=l27 lab=b}
-C {lab_pin.sym} 920 -600 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=M8 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 900 -370 0 0 {name=l7 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 -470 0 0 {name=M6 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 -630 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 1180 -600 0 0 {name=l30 lab=strobe}
-C {lab_pin.sym} 1220 -570 0 1 {name=l31 lab=b}
-C {lab_pin.sym} 1220 -600 0 1 {name=l32 lab=vdd}
-T {precharge} 1270 -620 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1100 -470 0 1 {name=l8 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -370 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 -430 0 1 {name=l33 lab=a}
-C {lab_pin.sym} 580 -400 0 0 {name=l34 lab=b}
-C {lab_pin.sym} 620 -370 0 1 {name=l35 lab=p}
-C {lab_pin.sym} 620 -400 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1100 -370 0 1 {name=l9 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -470 0 1 {name=M8 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 -430 0 1 {name=l37 lab=b}
-C {lab_pin.sym} 880 -400 0 0 {name=l38 lab=a}
-C {lab_pin.sym} 920 -370 0 1 {name=l39 lab=q}
-C {lab_pin.sym} 920 -400 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -250 0 0 {name=M9 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1280 -470 0 0 {name=l10 lab=vdd}
+C {lab_pin.sym} 1320 -470 0 1 {name=l11 lab=strobe}
+T {precharge} 1300 -540 0 0 0.15 0.15 {}
+N 720 -440 900 -440 {lab=a}
+N 900 -440 900 -430 {lab=a}
+N 900 -430 900 -400 {lab=a}
+N 900 -430 1060 -430 {lab=a}
+N 1060 -470 1060 -430 {lab=a}
+N 1060 -430 1060 -370 {lab=a}
+N 1280 -440 1100 -440 {lab=b}
+N 1100 -440 1100 -410 {lab=b}
+N 1100 -410 1100 -400 {lab=b}
+N 940 -410 1100 -410 {lab=b}
+N 940 -470 940 -410 {lab=b}
+N 940 -410 940 -370 {lab=b}
+C {sky130_fd_pr/pfet_01v8.sym} 540 -370 0 0 {name=M9 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 -280 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 280 -250 0 0 {name=l42 lab=strobe}
-C {lab_pin.sym} 320 -220 0 1 {name=l43 lab=p}
-C {lab_pin.sym} 320 -250 0 1 {name=l44 lab=vdd}
+C {lab_pin.sym} 560 -370 0 1 {name=l12 lab=vdd}
 T {precharge of the pair's drains
-removes memory} 370 -270 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -250 0 0 {name=M10 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+removes memory} 580 -330 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -370 0 1 {name=M10 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 -280 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 1180 -250 0 0 {name=l46 lab=strobe}
-C {lab_pin.sym} 1220 -220 0 1 {name=l47 lab=q}
-C {lab_pin.sym} 1220 -250 0 1 {name=l48 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M1 W=8 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1440 -370 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 1480 -370 0 1 {name=l14 lab=strobe}
+N 560 -400 560 -500 {lab=vdd}
+N 1440 -400 1440 -500 {lab=vdd}
+N 560 -340 900 -340 {lab=p}
+N 900 -340 900 -300 {lab=p}
+N 1440 -340 1100 -340 {lab=q}
+N 1100 -340 1100 -300 {lab=q}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -270 0 0 {name=M1 W=8 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 -130 0 1 {name=l49 lab=p}
-C {lab_pin.sym} 580 -100 0 0 {name=l50 lab=in_p}
-C {lab_pin.sym} 620 -70 0 1 {name=l51 lab=tail}
-C {lab_pin.sym} 620 -100 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} 900 -270 0 1 {name=l15 lab=vss}
 T {input pair, W*L = 4 um^2 for an offset
-sigma under 4 mV with the latch included} 670 -120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=M2 W=8 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+sigma under 4 mV with the latch included} 560 -140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 -270 0 1 {name=M2 W=8 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 -130 0 1 {name=l53 lab=q}
-C {lab_pin.sym} 880 -100 0 0 {name=l54 lab=in_n}
-C {lab_pin.sym} 920 -70 0 1 {name=l55 lab=tail}
-C {lab_pin.sym} 920 -100 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 750 150 0 0 {name=M0 W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1100 -270 0 0 {name=l16 lab=vss}
+N 800 -270 860 -270 {lab=in_p}
+N 1140 -270 1200 -270 {lab=in_n}
+N 900 -240 900 -210 {lab=tail}
+N 900 -210 1000 -210 {lab=tail}
+N 1000 -210 1100 -210 {lab=tail}
+N 1100 -210 1100 -240 {lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -180 0 0 {name=M0 W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 770 120 0 1 {name=l57 lab=tail}
-C {lab_pin.sym} 730 150 0 0 {name=l58 lab=strobe}
-C {lab_pin.sym} 770 180 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 770 150 0 1 {name=l60 lab=vss}
-T {tail switch} 820 130 0 0 0.15 0.15 {}
-T {buffers: a and b see the same load at every strobe} 1600 -1200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -1050 0 0 {name=M24 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 -1080 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 1580 -1050 0 0 {name=l62 lab=a}
-C {lab_pin.sym} 1620 -1020 0 1 {name=l63 lab=a_inv}
-C {lab_pin.sym} 1620 -1050 0 1 {name=l64 lab=vdd}
+C {lab_pin.sym} 1000 -180 0 1 {name=l17 lab=vss}
+T {tail switch} 1040 -140 0 0 0.15 0.15 {}
+N 1000 -150 1000 300 {lab=vss}
+N 1060 -430 1600 -430 {lab=a}
+N 1100 -410 1560 -410 {lab=b}
+N 1560 -410 1560 50 {lab=b}
+N 1560 50 1700 50 {lab=b}
+T {buffers: a and b see the same load at every strobe} 1560 -620 0 0 0.25 0.25 {}
 T {the SR latch's state would load a and b unequally,
-a memory of the last decision worth several mV} 1670 -1070 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -900 0 0 {name=M25 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+a memory of the last decision worth several mV} 1560 -580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1620 -470 0 0 {name=M24 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 -930 0 1 {name=l65 lab=a_inv}
-C {lab_pin.sym} 1580 -900 0 0 {name=l66 lab=a}
-C {lab_pin.sym} 1620 -870 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 1620 -900 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 -1050 0 0 {name=M26 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1640 -470 0 1 {name=l18 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 -370 0 0 {name=M25 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2320 -1080 0 1 {name=l69 lab=vdd}
-C {lab_pin.sym} 2280 -1050 0 0 {name=l70 lab=b}
-C {lab_pin.sym} 2320 -1020 0 1 {name=l71 lab=b_inv}
-C {lab_pin.sym} 2320 -1050 0 1 {name=l72 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -900 0 0 {name=M27 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1640 -370 0 1 {name=l19 lab=vss}
+N 1640 -340 1640 300 {lab=vss}
+N 1600 -470 1600 -430 {lab=a}
+N 1600 -430 1600 -370 {lab=a}
+N 1640 -440 1640 -430 {lab=a_inv}
+N 1640 -430 1640 -400 {lab=a_inv}
+N 1640 -430 1800 -430 {lab=a_inv}
+C {sky130_fd_pr/pfet_01v8.sym} 1720 0 0 0 {name=M26 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2320 -930 0 1 {name=l73 lab=b_inv}
-C {lab_pin.sym} 2280 -900 0 0 {name=l74 lab=b}
-C {lab_pin.sym} 2320 -870 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 2320 -900 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -1050 0 0 {name=M28 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1740 0 0 1 {name=l20 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 100 0 0 {name=M27 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1920 -1080 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 1880 -1050 0 0 {name=l78 lab=a_inv}
-C {lab_pin.sym} 1920 -1020 0 1 {name=l79 lab=set_n}
-C {lab_pin.sym} 1920 -1050 0 1 {name=l80 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -900 0 0 {name=M29 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1740 100 0 1 {name=l21 lab=vss}
+N 1740 -30 1740 -500 {lab=vdd}
+N 1740 130 1740 300 {lab=vss}
+N 1700 0 1700 50 {lab=b}
+N 1700 50 1700 100 {lab=b}
+N 1740 30 1740 50 {lab=b_inv}
+N 1740 50 1740 70 {lab=b_inv}
+N 1740 50 1900 50 {lab=b_inv}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 -470 0 0 {name=M28 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1920 -930 0 1 {name=l81 lab=set_n}
-C {lab_pin.sym} 1880 -900 0 0 {name=l82 lab=a_inv}
-C {lab_pin.sym} 1920 -870 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 1920 -900 0 1 {name=l84 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -1050 0 0 {name=M30 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1840 -470 0 1 {name=l22 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 -370 0 0 {name=M29 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2620 -1080 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 2580 -1050 0 0 {name=l86 lab=b_inv}
-C {lab_pin.sym} 2620 -1020 0 1 {name=l87 lab=reset_n}
-C {lab_pin.sym} 2620 -1050 0 1 {name=l88 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -900 0 0 {name=M31 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1840 -370 0 1 {name=l23 lab=vss}
+N 1840 -340 1840 300 {lab=vss}
+N 1800 -470 1800 -430 {lab=a_inv}
+N 1800 -430 1800 -370 {lab=a_inv}
+N 1840 -440 1840 -430 {lab=set_n}
+N 1840 -430 1840 -400 {lab=set_n}
+N 1840 -430 2100 -430 {lab=set_n}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 0 0 0 {name=M30 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2620 -930 0 1 {name=l89 lab=reset_n}
-C {lab_pin.sym} 2580 -900 0 0 {name=l90 lab=b_inv}
-C {lab_pin.sym} 2620 -870 0 1 {name=l91 lab=vss}
-C {lab_pin.sym} 2620 -900 0 1 {name=l92 lab=vss}
-T {SR latch holds the result while clk is low} 1600 -800 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=M11 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1940 0 0 1 {name=l24 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 100 0 0 {name=M31 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 -630 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 1580 -600 0 0 {name=l94 lab=set_n}
-C {lab_pin.sym} 1620 -570 0 1 {name=l95 lab=out_p}
-C {lab_pin.sym} 1620 -600 0 1 {name=l96 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -600 0 0 {name=M12 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1940 100 0 1 {name=l25 lab=vss}
+N 1940 -30 1940 -500 {lab=vdd}
+N 1940 130 1940 300 {lab=vss}
+N 1900 0 1900 50 {lab=b_inv}
+N 1900 50 1900 100 {lab=b_inv}
+N 1940 30 1940 50 {lab=reset_n}
+N 1940 50 1940 70 {lab=reset_n}
+N 1940 50 2500 50 {lab=reset_n}
+T {SR latch holds the result while clk is low} 2080 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 -470 0 0 {name=M11 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1920 -630 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} 1880 -600 0 0 {name=l98 lab=out_n}
-C {lab_pin.sym} 1920 -570 0 1 {name=l99 lab=out_p}
-C {lab_pin.sym} 1920 -600 0 1 {name=l100 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -400 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2140 -470 0 1 {name=l26 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2320 -470 0 1 {name=M12 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 -430 0 1 {name=l101 lab=out_p}
-C {lab_pin.sym} 1580 -400 0 0 {name=l102 lab=set_n}
-C {lab_pin.sym} 1620 -370 0 1 {name=l103 lab=stack_p}
-C {lab_pin.sym} 1620 -400 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -250 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2300 -470 0 0 {name=l27 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 -370 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 -280 0 1 {name=l105 lab=stack_p}
-C {lab_pin.sym} 1580 -250 0 0 {name=l106 lab=out_n}
-C {lab_pin.sym} 1620 -220 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 1620 -250 0 1 {name=l108 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 -600 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2140 -370 0 1 {name=l28 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 -270 0 1 {name=M14 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2320 -630 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} 2280 -600 0 0 {name=l110 lab=reset_n}
-C {lab_pin.sym} 2320 -570 0 1 {name=l111 lab=out_n}
-C {lab_pin.sym} 2320 -600 0 1 {name=l112 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -600 0 0 {name=M16 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2140 -270 0 0 {name=l29 lab=vss}
+N 2100 -470 2100 -430 {lab=set_n}
+N 2100 -430 2100 -370 {lab=set_n}
+N 2140 -440 2300 -440 {lab=out_p}
+N 2140 -440 2140 -400 {lab=out_p}
+N 2300 -440 2300 -400 {lab=out_p}
+N 2140 -340 2140 -300 {lab=stack_p}
+N 2140 -240 2140 300 {lab=vss}
+N 2300 -400 2780 -400 {lab=out_p}
+N 2780 -400 2860 -400 {lab=out_p}
+N 2780 -400 2780 0 {lab=out_p}
+N 2780 0 2780 200 {lab=out_p}
+N 2780 0 2740 0 {lab=out_p}
+N 2780 200 2580 200 {lab=out_p}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 0 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2620 -630 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 2580 -600 0 0 {name=l114 lab=out_p}
-C {lab_pin.sym} 2620 -570 0 1 {name=l115 lab=out_n}
-C {lab_pin.sym} 2620 -600 0 1 {name=l116 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -400 0 0 {name=M17 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2540 0 0 1 {name=l30 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2720 0 0 1 {name=M16 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2320 -430 0 1 {name=l117 lab=out_n}
-C {lab_pin.sym} 2280 -400 0 0 {name=l118 lab=reset_n}
-C {lab_pin.sym} 2320 -370 0 1 {name=l119 lab=stack_n}
-C {lab_pin.sym} 2320 -400 0 1 {name=l120 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -250 0 0 {name=M18 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2700 0 0 0 {name=l31 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 100 0 0 {name=M17 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2320 -280 0 1 {name=l121 lab=stack_n}
-C {lab_pin.sym} 2280 -250 0 0 {name=l122 lab=out_p}
-C {lab_pin.sym} 2320 -220 0 1 {name=l123 lab=vss}
-C {lab_pin.sym} 2320 -250 0 1 {name=l124 lab=vss}
+C {lab_pin.sym} 2540 100 0 1 {name=l32 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2560 200 0 1 {name=M18 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2540 200 0 0 {name=l33 lab=vss}
+N 2540 -30 2540 -500 {lab=vdd}
+N 2700 -30 2700 -500 {lab=vdd}
+N 2500 0 2500 50 {lab=reset_n}
+N 2500 50 2500 100 {lab=reset_n}
+N 2540 30 2620 30 {lab=out_n}
+N 2620 30 2700 30 {lab=out_n}
+N 2540 30 2540 70 {lab=out_n}
+N 2540 130 2540 170 {lab=stack_n}
+N 2540 230 2540 300 {lab=vss}
+N 2700 30 2700 100 {lab=out_n}
+N 2700 100 2860 100 {lab=out_n}
+N 2620 30 2620 -270 {lab=out_n}
+N 2620 -270 2380 -270 {lab=out_n}
+N 2380 -270 2180 -270 {lab=out_n}
+N 2380 -270 2380 -470 {lab=out_n}
+N 2380 -470 2340 -470 {lab=out_n}

@@ -183,3 +183,18 @@ same day left 2.75 mV. Without a tone the mute moves the calibrated offset by le
 the first three mismatch samples at tt, with the LNA and LO buffer extracted, a copy with lna_on tied
 high left +14.63, -0.57 and -0.69 mV and the muted circuit +15.07, -0.82 and -0.20 mV (signed values
 read from the two runs' records with scripts/ifmeas.py).
+
+## Real-number model
+
+**An aborted .noise left the previous analysis's data in the output.** ngspice wrote the last plot
+again after "Noise input source has no AC value", so a noise figure could be read from an AC run.
+scripts/modelmeas.py treats "aborted", "Error" and "Transient op" in any block deck's log as a failed
+run.
+
+**A two-tone fit with 10 dB of backoff read the intercept 0.6 dB high.** Its own unit test showed
+the bias. The fit now uses only levels at least 25 dB below the intercept.
+
+**The DAC's transient bench and the model disagree on the least step.** benches/dac_step.sp reads
+0.91 of the mean step at tt from the last tenth of each 125 ns hold, the model bench 0.998 from the
+operating point at each code. The operating point is what the search settles to, so the model's
+rows use it. The cause of the transient's lower figure was not looked into.

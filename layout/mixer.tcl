@@ -1,8 +1,8 @@
 # Mixer layout
 
 # Set device sizes (um)
-set load_w 1.41
-set load_l 2.6
+set load_w 5.73
+set load_l 14.19
 set feed_w 0.35
 set feed_l 20
 set finger_w 5

@@ -150,14 +150,14 @@ N 560 -340 900 -340 {lab=p}
 N 900 -340 900 -300 {lab=p}
 N 1440 -340 1100 -340 {lab=q}
 N 1100 -340 1100 -300 {lab=q}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -270 0 0 {name=M1 W=8 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 880 -270 0 0 {name=M1 W=16 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 900 -270 0 1 {name=l15 lab=vss}
-T {input pair, W*L = 4 um^2 for an offset
-sigma under 4 mV with the latch included} 560 -140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 -270 0 1 {name=M2 W=8 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+T {input pair, W*L = 8 um^2: 4 um^2 read 4.2 mV of
+offset sigma over 26 samples, against 4 mV} 560 -140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 -270 0 1 {name=M2 W=16 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -122,10 +122,10 @@ C {sky130_fd_pr/res_high_po.sym} 0 -40 3 0 {name=R1 W=1.41 L=1.4 model=res_high_
 C {lab_pin.sym} 0 10 3 0 {name=l31 lab=vss}
 T {degeneration, 600 ohm,
 carries no DC} 30 30 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -340 0 1 {name=R2 W=1.41 L=4.45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -340 0 1 {name=R2 W=5.73 L=21.72 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 350 -340 0 1 {name=l34 lab=vss}
 T {load, 1.3 kohm, sets the 5 mV DAC step} 440 -350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} -300 -340 0 0 {name=R3 W=1.41 L=4.45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -300 -340 0 0 {name=R3 W=5.73 L=21.72 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -350 -340 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} -260 -250 0 1 {name=l36 lab=out_n}
 T {load, matched to R2} -620 -350 0 0 0.15 0.15 {}

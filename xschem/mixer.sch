@@ -56,10 +56,10 @@ C {ipin.sym} 320 -20 0 1 {name=p5 lab=lo_n}
 C {opin.sym} 320 -100 0 0 {name=p6 lab=if_p}
 C {opin.sym} 320 -70 0 0 {name=p7 lab=if_n}
 C {ipin.sym} -560 220 0 0 {name=p8 lab=ibias}
-C {sky130_fd_pr/res_high_po.sym} -160 -150 0 0 {name=R3 W=1.41 L=2.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -160 -150 0 0 {name=R3 W=5.73 L=14.19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -180 -150 0 0 {name=l1 lab=vss}
 T {load, matched to R2} -330 -175 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 160 -150 0 1 {name=R2 W=1.41 L=2.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 160 -150 0 1 {name=R2 W=5.73 L=14.19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 180 -150 0 1 {name=l2 lab=vss}
 T {load, about 870 ohm, 0.35 V drop at typical;
 holds 9 dB of conversion gain hot with low resistors} 220 -175 0 0 0.15 0.15 {}

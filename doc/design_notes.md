@@ -31,12 +31,30 @@ resistor in series with one diode now lifts the input common mode by about 0.5 V
 **At the fast, hot, low-supply crossing the mixer alone gave 8.3 dB against its 9 dB row.** The
 weak-inversion bias gives the mixer less current than the old core there, and the load resistors are
 at their low corner. The loads went from 2.05 to 2.6 um (about 750 to 870 ohm), which gives 9.5 dB
-there and moves the whole circuit from 32.0 to 33.0 dB at that crossing.
+there and moves the whole circuit from 32.0 to 33.0 dB at that crossing. They were later redrawn
+at the same resistance with a larger area (next note).
 
 **The larger mixer drop left the IF amplifier's split tails 42 mV of Vds - Vdsat at ss, 105 C, 1.62 V
 with low resistors.** Slow devices raise the input pair's Vgs while low resistors raise its current,
 so the tails' drains sit lowest there. The four tail slices went from W = 20 to 30 um and the
 reference from 2.5 to 3.75 um, keeping the 16:1 ratio, which gives 83 mV.
+
+**The raw IF offset's sigma was 30 mV, so 4.5 sigma (135 mV and more) overran the DAC's 122 mV span
+at ss_cold.** Ten mismatch samples of a 150 ns bench (the LO running, the DAC at the reset code) were
+run at tt with the kit's mismatch switched off cell by cell, by giving each cell's subcircuit
+`mismatch_factor=0`. The mixer alone gave 31 mV of sigma at the IF output, the IF amplifier 11 mV,
+the LO buffer 9.5 mV, and the DAC, bias and LNA under 0.4 mV. Within the mixer the two load
+resistors gave almost all of it: with them quiet the mixer gave 6.4 mV. The kit's res_high_po
+mismatch goes as 1/sqrt(W L), and the 1.41 x 2.6 um loads carry 0.35 V. The mixer loads are now
+5.73 x 14.19 um and the IF loads 5.73 x 21.72 um, at the same resistance (877 and 1303 ohm from a
+fit of R against L at each width), which brought the mixer's share to 9.4 mV, the IF amplifier's to
+5.2 mV and the total to about 22 mV over ten samples. Of the LO buffer's 9.5 mV, 7.4 mV comes from its
+input pair (W = 40 um at L = 0.15 um), which was left as it is.
+
+**The comparator's offset sigma read 4.2 mV against its 4 mV row once its schematic was redrawn.**
+The redraw changed no device and only reordered the netlist, so the 26 fixed-seed samples drew other
+values (3.60 mV before), and the 4 um^2 input pair had never had margin. The pair is now W = 16 um at
+L = 0.5 um (8 um^2), which reads 3.04 mV over the 26 samples.
 
 ## LNA
 
@@ -84,6 +102,11 @@ at the crossing, where the least margin is 159 mV and the IF common mode 1.02 V.
 mismatch samples at tt the raw offset had a standard deviation of 23.9 mV (`signoff sim
 signoff/panif.toml cal --corner tt`, schematic netlists of the weak-inversion bias), so 4.5 sigma is
 108 mV. That is the limit of the dac_span row at every corner. The least span is 122 mV, at ss_cold.
+After the load resistors were enlarged (below), forty samples of the settled raw offset at tt (the
+150 ns bench with the LO running and the DAC at the reset code) gave a standard deviation of
+15.1 mV, with one sample at -60 mV, and the ten samples of the cal bench gave 28 mV, with one at
+-74.5 mV. The distribution has a long tail, so the limit stays at 108 mV, which is 4.5 sigma of the
+forty samples with 40 mV to spare and 1.45 times the largest raw offset seen.
 
 **DAC units had 40 mV of margin at ss_cold.** A longer reference resistor (19 um, I x R about
 0.37 V) gives 79 mV or more at every corner.

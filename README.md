@@ -62,35 +62,58 @@ CAL_EN edge. Each further CAL_EN rising edge clears CAL_DONE and searches again.
 
 ## Results
 
-The figures below come from `.ci/run` (which runs `make test`) on a clean clone of commit
-31fd535, run on 21 December 2026. Every block is simulated from its schematic with estimated wire
-loads, none is drawn yet, and the noise figure is a .noise estimate. The typical corner is 1.8 V and
-27 C. The worst case covers the four corners of the specification (tt, ss_cold, ss_hot, ff_cold)
-and the fixed-seed mismatch samples of the rows that have them.
+The figures below come from `.ci/run` (which runs `make test`) on a clean clone of commit 6972e8b,
+run on 22 December 2026 with an empty HOME. It passed in 23 minutes of wall time on 8 cores, and
+`signoff run signoff/panif.toml` ended SIGNOFF PASS, with the stretch row iip3 printed as missed.
+The LNA, LO buffer and mixer are simulated as their extracted layouts and the other cells as
+schematics, so every figure of the receiver is marked "extracted core". signoff's own report says
+"on the schematic" for these rows because each bench also holds the cells that are not drawn. The
+typical corner is 1.8 V and 27 C. The worst case covers the four corners of the specification (tt,
+ss_cold, ss_hot, ff_cold) and the fixed-seed mismatch samples of the rows that have them. The noise
+figure is a .noise estimate.
 
-| Row | Limit | Typical | Worst case | Status |
-|---|---|---|---|---|
-| LNA noise figure at 2.44 GHz (nf) | at most 5.0 dB | 2.46 dB | 3.31 dB (ss_hot) | met on the schematic |
-| S11, 2.40 to 2.48 GHz (s11) | at most -8 dB | -13.0 dB | -10.3 dB (ss_cold) | met on the schematic |
-| Conversion gain, RF pin to IF (conv_gain) | at least 30 dB | 38.0 dB | 36.0 dB (ss_cold) | met |
-| IF offset after calibration (offset, offset_mc) | at most 30 mV | 2.2 to 3.0 mV (3 samples) | 11.5 mV (tt, sample 10 of 10) | met |
-| IF offset before calibration (printed) | none | -43.1 to 37.1 mV (10 samples) | -64.3 mV (ss_hot) | printed |
-| Calibration time (cal_time) | at most 1.5 us | 0.851 us | 0.851 us | met |
-| Supply power (power) | at most 23 mW | 11.9 mW | typical only | met |
-| Offset after a power-up record (function_typ) | at most 30 mV | 2.32 mV | typical only | met |
-| LNA stability, least mu (lna_stability) | at least 1 | 1.025 | 1.018 (ss_hot) | met |
-| Bias start-up (startup) | at most 5 us | 0.306 us | 0.519 us (ss_cold) | met |
-| Least Vds - Vdsat (headroom, project row) | at least 50 mV | 145 mV | 79 mV (ss_cold) | met |
-| Comparator offset sigma (comparator_sigma, project row) | at most 4 mV | 3.60 mV (26 samples) | typical only | met |
-| Model against transistors (model_gain) | at most 1 dB | | | open: no model yet |
-| Noise figure stretch (nf_typ) | at most 3.5 dB | 2.46 dB | typical only | met |
-| IIP3 stretch (iip3) | at least -15 dBm | | | open: no model yet |
+| Row | Limit | Typical | Worst case | Source | Status |
+|---|---|---|---|---|---|
+| LNA noise figure at 2.44 GHz (nf) | at most 5.0 dB | 2.78 dB | 3.79 dB (ss_hot) | extracted core, .noise | met |
+| S11, 2.40 to 2.48 GHz (s11) | at most -8 dB | -13.1 dB | -11.4 dB (ss_cold) | extracted core | met |
+| Conversion gain, RF pin to IF (conv_gain) | at least 30 dB | 38.0 dB | 37.7 dB (ff_cold) | extracted core | met |
+| IF offset after calibration (offset, offset_mc) | at most 30 mV | 0.05 to 7.9 mV (10 samples) | 9.4 mV (ff_cold, sample 1) | extracted core | met |
+| IF offset before calibration (printed) | none | -74.5 to 22.4 mV (10 samples) | | extracted core | printed |
+| Calibration time (cal_time) | at most 1.5 us | 0.851 us | 0.851 us | extracted core | met |
+| Supply power (power) | at most 23 mW | 11.8 mW | typical only | extracted core | met |
+| Offset after a power-up record (function_typ) | at most 30 mV | 2.70 mV | typical only | extracted core | met |
+| Model against transistors (model_gain) | at most 1 dB | 0.11 dB | 0.26 dB (ss_cold) | model and extracted core | met |
+| LNA stability, least mu to 30 GHz (lna_stability) | at least 1 | 1.003 | 1.003 (ss_hot) | extracted core | met |
+| Bias start-up (startup) | at most 5 us | 0.221 us | 0.379 us (ss_cold) | schematic | met |
+| Logic bench, reset test, routing (logic_bench, logic_reset, logic_route) | 0 | 0, 0, 0 | | RTL, routed layout | met |
+| Setup and hold slack at the slow and fast corners (logic_setup, logic_hold) | at least 0 | 22.57 ns, 0.188 ns | | routed layout | met |
+| Noise figure stretch (nf_typ) | at most 3.5 dB | 2.78 dB | typical only | extracted core, .noise | met |
+| IIP3 stretch (iip3) | at least -15 dBm | -17.5 dBm | -20.0 dBm (ff_cold) | model | missed |
 
-The LNA draws 2.49 mA at typical, and 1.45 mA at ss_cold because the bias holds gm rather than
-current. The same run printed 261 CPU seconds for one frontend run and 191 for one cal run at
-typical. The rows of the offset search's logic (logic_bench, logic_reset, logic_route,
-logic_setup, logic_hold) are open, and `signoff/pending` lists them with everything else that is not
-built yet.
+The project adds rows of its own, which CI holds in the same way.
+
+| Row | Limit | Typical | Worst case |
+|---|---|---|---|
+| Least Vds - Vdsat, DAC at code 0 and 63 and over LO cycles (headroom) | at least 50 mV | 140 mV | 108 mV (ss_cold) |
+| The same at ff, 105 C, 1.62 V with low resistors (headroom_hot_low) | at least 50 mV | | 159 mV |
+| Half the DAC's span (dac_span) | at least 108 mV | 158.6 mV | 123.0 mV (ss_cold) |
+| Bias start-up against the 1 us wait before CAL_EN (startup_wait) | at most 1 us | 0.221 us | 0.379 us (ss_cold) |
+| Offset after calibration with a -65 dBm tone during the search (offset_tone) | at most 30 mV | 2.81 mV | typical only |
+| Comparator offset sigma (comparator_sigma) | at most 4 mV | 3.04 mV (26 samples) | typical only |
+| Largest residual over 10,000 drawn offsets on the model (convergence) | at most 30 mV | 19.6 mV | 23.6 mV (ss_cold) |
+| The same with a -65 dBm tone of random phase (convergence_tone) | at most 30 mV | 23.9 mV | 23.9 mV (tt) |
+| Least and largest DAC step over 64 codes (dac_steps_low, dac_steps_high) | 0.5 to 1.5 of the mean | 0.998, 1.001 | 0.994 (ff_cold), 1.007 (ss_cold) |
+
+The LNA draws 2.45 mA at typical, 1.68 mA at ss_cold, 2.66 mA at ss_hot and 2.38 mA at ff_cold,
+because the bias holds the drops across its poly resistors, not the current. Four planted faults are
+caught: a cut start-up leg (startup), a DAC MSB with 31 units (dac_steps_low, while model_gain
+passes), a search that ignores an enable during a search (logic_bench) and a switch finger of the
+mixer on the wrong LO phase (LVS of signoff/mixer.toml). The same run printed 270 CPU seconds for one
+frontend run, 182 for one cal run and 365 for one poweron run at typical. The three drawn cells pass
+their own configurations (DRC in KLayout's deck and Magic's full rules, LVS, extraction and one row
+each). The crossings of the operating ranges are in doc/crossings.md, the review's findings in
+doc/design_review.rst and the failures met on the way in doc/design_notes.md. The datasheet,
+doc/datasheet.md, gives the figures as a user guide, with its plots.
 
 ## Commands
 

@@ -6,10 +6,9 @@ process ranges allow, outside the sign-off: slow and cold, fast and hot at the l
 passives set against the transistors at both temperatures. You can repeat the run with
 `make crossings`, which reads benches/crossings.toml and writes build/crossings.
 
-The table below comes from `make crossings` on commit d5b8f94 (with the frontend deck also saving
-the DAC code, which moves no figure), run on 21 December 2026 with the LNA, LO buffer and mixer as
-folded extractions of their layouts and the other cells as schematics.
-Each block bench holds its own cell alone, extracted. The whole circuit (frontend) was run only at the
+The table below comes from `make crossings` on commit 6972e8b, run on 22 December 2026 with the LNA,
+LO buffer and mixer as folded extractions of their layouts and the other cells as schematics. Each
+block bench holds its own cell alone, extracted. The whole circuit (frontend) was run only at the
 two crossings with the smallest and the largest resistor drops.
 
 | Crossing | Process | Supply | Temperature | R and C |
@@ -26,13 +25,13 @@ two crossings with the smallest and the largest resistor drops.
 | LNA noise figure (dB) | at most 5.0 | 2.73 | 3.24 | 2.28 | 3.26 | 2.28 | 3.82 |
 | S11, 2.40 to 2.48 GHz (dB) | at most -8 | -11.36 | -12.31 | -12.64 | -12.96 | -12.13 | -11.02 |
 | Least mu, 0.1 to 30 GHz | at least 1 | 1.0025 | 1.0038 | 1.0045 | 1.0044 | 1.0020 | 1.0021 |
-| Bias start-up (us) | at most 1.0 | 0.380 | 0.177 | 0.337 | 0.235 | 0.209 | 0.230 |
-| Least Vds - Vdsat (mV) | at least 50 | 108 | 159 | 98 | 83 | 132 | 178 |
-| Comparator decision time (ns) | at most 20 | 0.87 | 0.52 | 0.87 | 0.72 | 0.39 | 0.52 |
-| Conversion gain, whole circuit (dB) | at least 30 | 37.8 | 33.0 | | | | |
+| Bias start-up (us) | at most 1.0 | 0.379 | 0.177 | 0.336 | 0.236 | 0.204 | 0.233 |
+| Least Vds - Vdsat (mV) | at least 50 | 108 | 159 | 98 | 80 | 132 | 178 |
+| Comparator decision time (ns) | at most 20 | 0.79 | 0.53 | 0.79 | 0.73 | 0.39 | 0.53 |
+| Conversion gain, whole circuit (dB) | at least 30 | 37.9 | 33.0 | | | | |
 | LNA gain into the mixer (dB) | at least 14 | 17.6 | 16.1 | 16.6 | 16.2 | 18.2 | 17.0 |
 | LO swing at the switch gates (mV) | at least 1000 | 1774 | 1234 | 1409 | 1348 | 1717 | 1538 |
-| Mixer conversion gain (dB) | at least 9 | 15.5 | 9.5 | 13.1 | 11.5 | 15.3 | 11.5 |
+| Mixer conversion gain (dB) | at least 9 | 15.5 | 9.5 | 13.0 | 11.5 | 15.3 | 11.6 |
 
 Every figure meets its limit. Two crossings failed in earlier runs and were mended:
 
@@ -40,7 +39,7 @@ Every figure meets its limit. Two crossings failed in earlier runs and were mend
   The mixer's loads went from 750 to about 870 ohm, which gives 9.5 dB and 33.0 dB there.
 - That change lowered the IF amplifier's input common mode, and at ss_lowrc_hot its split tails were
   left with 42 mV of Vds - Vdsat. The tails and their reference were widened by half at the same
-  ratio, which gives 83 mV.
+  ratio, which gave 83 mV, and 80 mV once the loads were redrawn larger for their mismatch.
 
 The fast, hot, low-supply crossing is also a row of the sign-off (headroom_hot_low), because it sets
 the largest resistor drops.

@@ -1,0 +1,120 @@
+# Panif datasheet
+
+Panif is a 2.4 GHz low-IF receiver front end in SKY130 for a Bluetooth-class radio. It takes a
+50 ohm antenna port down to a differential 2 MHz IF with about 38 dB of voltage gain, and it nulls
+its own IF offset each time you enable its calibration. It runs from one supply of 1.62 to 1.98 V
+over -40 to 105 C.
+
+```
+              Lg      +-----+      +-------+      +--------+
+ RF_IN --pad--coil--->| LNA |----->| mixer |----->| IF amp |---+--------------> IF_P, IF_N
+            (Ls, Ld)  +-----+      +-------+      +--------+   |                (1 pF each)
+                         ^  mute    ^  ^  RC pole        ^      |  +------------+
+                         |          |  |                 | DAC  +->| comparator |
+ LO_P, LO_N ---------------> LO buffer              +-----+       +------------+
+                         |                          | DAC |<---code---+     | decision
+                   +-----------+                    +-----+           |     v
+                   | const-gm  |--- bias currents to every block   +-------------+
+                   | bias      |                                   | offset      |<-- CLK, RST_N,
+                   +-----------+                                   | search (SV) |    CAL_EN
+                                                                   +-------------+--> CAL_DONE
+```
+
+The gate, source and drain coils of the LNA (Lg = 6.1 nH, Ls = 0.7 nH, Ld = 2.05 nH, each with a Q
+of 10 at 2.44 GHz) are outside the drawn core. Every figure below comes from one run of `.ci/run`
+(`make test`) on a clean clone of commit 6972e8b on 22 December 2026. The LNA, LO buffer and mixer
+were simulated as their extracted layouts and the IF amplifier, bias, comparator and DAC as
+schematics. Figures marked "model" come from the real-number model, whose parameters that same run
+measured on the transistors at each corner.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| RF_IN | input | 50 ohm antenna port, DC-blocked inside the LNA |
+| LO_P, LO_N | input | 2.44 GHz LO, AC-coupled inside the LO buffer |
+| CLK | input | 32 MHz calibration clock, rail to rail |
+| RST_N | input | active-low reset of the offset search, asserted asynchronously |
+| CAL_EN | input | each rising edge, synchronised to CLK, clears CAL_DONE and starts a search |
+| CAL_DONE | output | high from the end of a search until the next CAL_EN rising edge or reset |
+| IF_P, IF_N | output | differential IF, each side loaded by 1 pF to ground and the comparator |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -40 | 27 | 105 | C |
+| LO frequency | | 2.44 | | GHz |
+| LO level, each side from 50 ohm | | 300 | | mV peak |
+| Calibration clock | | 32 | | MHz |
+| Wait from the supply at 90% to the CAL_EN rising edge | 1 | | | us |
+| LO running before the CAL_EN rising edge, and until CAL_DONE | 100 | | | ns |
+| RF input level during a search | | | -65 | dBm |
+
+The bias settles within 0.38 us of the supply reaching 90% at every corner and crossing that was
+run, which the 1 us wait covers. The search mutes the LNA from the CAL_EN edge to its last decision,
+so a signal at the allowed level cannot move its result. The switching pair's offset differs between
+a static and a running LO, so keep the LO running through the whole search.
+
+## Electrical characteristics
+
+Minimum and maximum are over the four corners (tt at 1.8 V and 27 C, ss at 1.62 V and -40 C, ss at
+1.62 V and 105 C, ff at 1.98 V and -40 C), with the fixed-seed mismatch samples where the row
+has them.
+
+| Parameter | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|
+| LNA noise figure at 2.44 GHz | 1.94 | 2.78 | 3.79 | dB | extracted core, .noise estimate |
+| S11, 2.40 to 2.48 GHz | | -13.1 | -11.4 | dB | extracted core |
+| Conversion gain, RF pin to IF | 37.7 | 38.0 | 38.1 | dB | extracted core |
+| IF offset after calibration, magnitude | | | 9.4 | mV | extracted core, 19 mismatch runs |
+| IF offset before calibration, ten samples at tt | -74.5 | | 22.4 | mV | extracted core |
+| Calibration time, CAL_EN edge to CAL_DONE | | 0.851 | 0.851 | us | extracted core |
+| Supply power while receiving | | 11.8 | | mW | extracted core |
+| Input third-order intercept | -20.0 | -17.5 | -17.3 | dBm | model |
+| DAC span, half range at the IF output | 123 | 159 | 191 | mV | extracted core |
+| DAC step | 3.9 | 5.0 | 6.1 | mV | extracted core |
+| Bias start-up from a supply ramp | 0.17 | 0.22 | 0.38 | us | schematic |
+| Comparator input offset sigma | | 3.04 | | mV | schematic, 26 samples |
+
+The bias holds the drops across its poly resistors, not the currents, so the LNA's drain current
+moves with the corner. Its gain and match move little.
+
+| Corner | LNA drain current (mA) | Noise figure (dB) | Conversion gain (dB) |
+|---|---|---|---|
+| tt | 2.45 | 2.78 | 38.0 |
+| ss, 1.62 V, -40 C | 1.68 | 2.73 | 37.9 |
+| ss, 1.62 V, 105 C | 2.66 | 3.79 | 38.1 |
+| ff, 1.98 V, -40 C | 2.38 | 1.94 | 37.7 |
+
+![Noise figure and conversion gain at the corners](corners.png)
+
+![S11 at the corners](s11.png)
+
+## Calibration
+
+A search takes four clocks for each of the six bits: the trial bit is set, the DAC and the IF settle
+for two clocks, and the comparator is strobed for one. With two clocks to synchronise CAL_EN and one
+to raise CAL_DONE, CAL_DONE rises 27 or 28 clocks (844 to 875 ns at 32 MHz) after the CAL_EN edge.
+The search always ends on the last code on one side of zero, so the residual can reach one full step
+plus the comparator's offset. Over 10,000 drawn offsets on the model the largest residual was
+23.6 mV (ss, 1.62 V, -40 C), and 23.9 mV with a -65 dBm tone of random phase present.
+
+![A search at typical, then the IF tone](calibration.png)
+
+The record above is the whole circuit at typical: CAL_EN rises at 40 ns, the code steps through the
+search, and a -50 dBm tone 2 MHz above the LO starts after CAL_DONE.
+
+## Layout
+
+The LNA (146 x 89 um), the LO buffer (53 x 53 um) and the mixer are drawn in Magic.
+
+| LNA | LO buffer | Mixer |
+|---|---|---|
+| ![LNA layout](lna_layout.png) | ![LO buffer layout](lo_buffer_layout.png) | ![Mixer layout](mixer_layout.png) |
+
+The plots are drawn by scripts/datasheet_plots.py from the sign-off's run folder, and the layout
+pictures by scripts/layout_png.py (`make datasheet` and `make layout-plots`). The two-tone record and
+the residual histogram of the model, and the conversion gain over IF frequency, are not drawn yet.

@@ -25,8 +25,8 @@ LO. A resistively loaded IF amplifier follows. A StrongARM comparator reads the 
 6-bit current-steering DAC, set by a successive-approximation search in SystemVerilog, cancels the
 IF offset. The search mutes the LNA while it runs, so an RF signal at the input cannot move its
 decisions. A constant-gm bias with a start-up leg feeds every block. Its core runs near weak
-inversion, so its current goes as absolute temperature over a poly resistor, and every drop across
-a poly load, the DAC's span among them, tracks the loads and no longer depends on mobility. The LNA
+inversion, so its current goes nearly as absolute temperature over a poly resistor, and every drop
+across a poly load, the DAC's span among them, tracks the loads and depends little on mobility. The LNA
 is sized by the drain-current-constrained noise optimisation with finite inductor Q of Deng's
 dissertation, Design Techniques for High-Frequency CMOS Integrated Circuits (UC Berkeley 2010),
 Chapter 1, and its off-core coils are retuned on its extracted layout.

@@ -119,8 +119,8 @@ were found by reading the plan for the model and the search's bench, before eith
        largest drops.
      - serious
      - The bias core now runs near weak inversion, where its current goes as n kT/q ln(K)/R and every
-       res_high_po drop nearly as n kT/q, with little dependence on mobility. At the crossing the least margin is
-       now 159 mV and the IF common mode 1.04 V.
+       res_high_po drop nearly as n kT/q, with little dependence on mobility. At the crossing the
+       least margin is now 159 mV and the IF common mode 1.04 V.
      - the row headroom_hot_low (headroom at ff_cold moved to 105 C and 1.62 V), and the crossings
        record
    * - R13

@@ -142,7 +142,7 @@ were found by reading the plan for the model and the search's bench, before eith
      - The least mu fell on the last point of a sweep that ended at 10 GHz.
      - minor
      - The sweep runs to 30 GHz and prints where the least lies. It still lies at the top end (1.003
-       at 30 GHz), because mu tends to 1/|S22| from above as the output capacitance shorts port 2.
+       at 30 GHz), because mu tends to 1/abs(S22) from above as the output capacitance shorts port 2.
        mu stays above 1 over the whole sweep, so the LNA was not changed.
      - lna_sp.mu_min and mu_min_ghz at every corner
    * - R16

@@ -8,6 +8,7 @@ import sys
 
 import numpy as np
 
+from opmeas import load_settings
 from wrdata import MeasureError, load
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
@@ -62,16 +63,7 @@ def lna_currents(folder):
     currents = []
     for corner in CORNERS:
         path = os.path.join(folder, "lna_noise", corner, "post.log")
-        if not os.path.isfile(path):
-            raise MeasureError(f"no noise run log {path}")
-        with open(path) as handle:
-            found = [line.split("=", 1)[1] for line in handle if line.split("=", 1)[0].strip() == "id_ma"]
-        if len(found) != 1:
-            raise MeasureError(f"{path}: expected one id_ma line, found {len(found)}")
-        try:
-            currents.append(float(found[0]))
-        except ValueError:
-            raise MeasureError(f"{path}: id_ma '{found[0].strip()}' is not a number")
+        currents.append(load_settings(path, ["id_ma"])["id_ma"])
     return currents
 
 

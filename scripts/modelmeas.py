@@ -13,8 +13,8 @@ import zlib
 import numpy as np
 
 from ifmeas import amplitude
-from opmeas import comparator, load_settings
-from wrdata import MeasureError, load
+from opmeas import comparator, load_settings, number
+from wrdata import MeasureError, load, read_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = ("model_lna", "model_mixer", "model_if", "model_comparator", "model_chain")
@@ -47,16 +47,6 @@ PARAMETERS = NAMED + tuple(f"dac_{code}" for code in range(DAC_CODES))
 
 # ngspice log lines that void a run
 LOG_FAULTS = re.compile(r"^(error|.*\berror:|.*simulation\(s\) aborted|.*transient op)", re.I)
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"{where}: '{text}' is not a number")
-    if not math.isfinite(value):
-        raise MeasureError(f"{where}: '{text}' is not a finite number")
-    return value
 
 
 def expand(path):
@@ -378,14 +368,7 @@ def two_tone(levels, time, output, tones=TONES_HZ):
 
 def load_table(path, columns):
     """Read a testbench record with exactly the given header and finite numbers."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no data file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise MeasureError(f"{path}: {error}")
+    header, data = read_table(path)
     if header != list(columns):
         raise MeasureError(f"{path}: header '{' '.join(header)}', not '{' '.join(columns)}'")
     if data.shape[0] == 0 or data.shape[1] != len(columns):

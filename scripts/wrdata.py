@@ -9,8 +9,8 @@ class MeasureError(Exception):
     pass
 
 
-def load(path, needed, scale="time", least_rows=100):
-    """Read a record written with wr_singlescale and wr_vecnames into named columns."""
+def read_table(path):
+    """The header's names and the rows of numbers below it."""
     if not os.path.isfile(path):
         raise MeasureError(f"no data file {path}")
     with open(path) as handle:
@@ -19,6 +19,12 @@ def load(path, needed, scale="time", least_rows=100):
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise MeasureError(f"{path}: {error}")
+    return header, data
+
+
+def load(path, needed, scale="time", least_rows=100):
+    """Read a record written with wr_singlescale and wr_vecnames into named columns."""
+    header, data = read_table(path)
     if not header or header[0] != scale:
         raise MeasureError(f"{path}: header must start with {scale}")
     if data.shape[0] < max(least_rows, 1):

@@ -74,7 +74,7 @@ build/logic/offset_search.so: rtl/offset_search.sv rtl/offset_search_cosim.sv
 	  ../../../rtl/offset_search.sv > ../vlnggen.log 2>&1 || { tail -20 ../vlnggen.log; exit 1; }
 	mv build/logic/vlnggen/.so $@
 
-# Run the search's own testbench and its reset test
+# Run the search's own testbench, its reset test and its bench around a real-number model
 sar:
 	bash tests/sar/run_tb.sh
 	sh tests/sar/run_reset.sh

@@ -46,10 +46,11 @@ layouts: $(LAYOUTS)
 
 folded: $(FOLDED)
 
-# Run the benches of the datasheet's plots at every corner and draw them
+# Run the benches of the datasheet's plots at every corner, the gain over IF frequency at typical, and draw them
 datasheet: all layout-plots
-	signoff sim $(SIGNOFF_CONFIG) lna_noise lna_sp frontend --samples 0 -j $(JOBS) --out build/datasheet
-	python3 scripts/datasheet_plots.py build/datasheet/spec doc
+	signoff sim $(SIGNOFF_CONFIG) lna_noise lna_sp frontend model --samples 0 -j $(JOBS) --out build/datasheet
+	signoff sim benches/datasheet.toml if_gain -j $(JOBS) --out build/datasheet_if
+	python3 scripts/datasheet_plots.py build/datasheet/spec build/datasheet_if/spec doc
 
 # Draw the layout pictures of the documents from the GDS
 layout-plots: layouts

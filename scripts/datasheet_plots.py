@@ -8,12 +8,16 @@ import sys
 
 import numpy as np
 
+from ifgain import response
+from modelmeas import SEARCH_RUNS, TONES_HZ, intercept_fit, read_two_tone_table, residuals
 from opmeas import load_settings
 from wrdata import MeasureError, load
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 BAND_GHZ = (2.40, 2.48)
 S11_LIMIT_DB = -8.0
+GAIN_LIMIT_DB = 30.0
+RESIDUAL_LIMIT_MV = 30.0
 
 
 def row_values(path, row):
@@ -65,6 +69,32 @@ def lna_currents(folder):
         path = os.path.join(folder, "lna_noise", corner, "post.log")
         currents.append(load_settings(path, ["id_ma"])["id_ma"])
     return currents
+
+
+def if_gain_curve(folder, corner="tt"):
+    """IF tones in MHz and the conversion gain at each in dB."""
+    run = os.path.join(folder, "if_gain", corner)
+    tones, gains, _ = response(os.path.join(run, "if_gain.dat"), os.path.join(run, "if_gain_parameters.txt"))
+    return tones / 1e6, gains
+
+
+def two_tone_levels(folder, corner="tt"):
+    """Output levels in dBV against input level in dBm, and the fit of the product with the lower intercept."""
+    table = read_two_tone_table(os.path.join(folder, "model", corner, "model_two_tone.dat"))
+    levels = np.array(sorted(table))
+    output_db = {name: 20 * np.log10([table[level][name] for level in levels])
+                 for name in ("fundamental", "lower", "upper")}
+    fits = {name: intercept_fit(table, name) for name in ("lower", "upper")}
+    worst = min(fits, key=lambda name: fits[name][0])
+    point, _, fundamental_line, product_line = fits[worst]
+    return levels, output_db, worst, point, fundamental_line, product_line
+
+
+def search_residuals(folder, corner="tt"):
+    """Residual offsets in mV of the model's searches without and with the tone."""
+    run = os.path.join(folder, "model", corner)
+    return (residuals(os.path.join(run, "model_search.dat"), SEARCH_RUNS) * 1e3,
+            residuals(os.path.join(run, "model_search_tone.dat"), SEARCH_RUNS) * 1e3)
 
 
 def plot_s11(curves, path):
@@ -126,9 +156,80 @@ def plot_calibration(record, path):
     plt.close(figure)
 
 
+def plot_if_gain(curve, path):
+    import matplotlib.pyplot as plt
+
+    frequency, gain = curve
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    axes.semilogx(frequency, gain, marker="o", color="tab:blue", label="extracted core, tt, mid code")
+    axes.axhline(GAIN_LIMIT_DB, color="k", linestyle="--", linewidth=1, label="limit")
+    axes.set_xticks(frequency, [f"{value:g}" for value in frequency], fontsize=8)
+    axes.minorticks_off()
+    axes.set_xlabel("IF frequency (MHz)")
+    axes.set_ylabel("conversion gain (dB)")
+    axes.set_ylim(GAIN_LIMIT_DB - 2, max(gain) + 2)
+    axes.legend(loc="lower left", fontsize=8)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def plot_two_tone(record, path):
+    import matplotlib.pyplot as plt
+
+    levels, output_db, worst, point, fundamental_line, product_line = record
+    low, high = sorted(TONES_HZ)
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    axes.plot(levels, output_db["fundamental"], "o", color="tab:blue", label=f"fundamental, {low / 1e6:g} MHz")
+    axes.plot(levels, output_db["lower"], "s", color="tab:red",
+              label=f"third order, {abs(2 * low - high) / 1e6:g} MHz")
+    axes.plot(levels, output_db["upper"], "^", color="tab:orange", markerfacecolor="none",
+              label=f"third order, {(2 * high - low) / 1e6:g} MHz")
+
+    # Extend the fitted lines of the lower intercept up to it
+    reach = np.array([levels[0], point])
+    axes.plot(reach, np.polyval(fundamental_line, reach), color="tab:blue", linestyle="--", linewidth=1)
+    axes.plot(reach, np.polyval(product_line, reach), color="tab:red", linestyle="--", linewidth=1)
+    axes.plot([point], [np.polyval(fundamental_line, point)], "kx",
+              label=f"IIP3 {point:.1f} dBm, {worst} product")
+    axes.set_xlabel("input level per tone (dBm)")
+    axes.set_ylabel("IF output per tone (dBV)")
+    axes.set_title("model, tt", fontsize=9)
+    axes.legend(loc="lower right", fontsize=8)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def plot_residuals(record, path):
+    import matplotlib.pyplot as plt
+
+    quiet, tone = record
+
+    # Widen the bins past the limit to hold every search
+    reach = max(RESIDUAL_LIMIT_MV + 2, np.ceil(max(np.abs(quiet).max(), np.abs(tone).max())) + 1)
+    edges = np.arange(-reach, reach + 0.5, 1.0)
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    axes.hist(quiet, bins=edges, histtype="step", color="tab:blue", label="no tone")
+    axes.hist(tone, bins=edges, histtype="step", color="tab:red", label="-65 dBm tone, LNA muted")
+    axes.axvline(-RESIDUAL_LIMIT_MV, color="k", linestyle="--", linewidth=1, label="limit")
+    axes.axvline(RESIDUAL_LIMIT_MV, color="k", linestyle="--", linewidth=1)
+    axes.set_xlabel("IF offset after the search (mV)")
+    axes.set_ylabel("searches per 1 mV")
+    axes.set_title(f"model, tt, {quiet.size} searches each", fontsize=9)
+    axes.legend(loc="upper left", fontsize=8)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", help="the spec folder that signoff sim wrote")
+    parser.add_argument("runs", help="the spec folder that signoff sim wrote for signoff/panif.toml")
+    parser.add_argument("gain_runs", help="the spec folder that signoff sim wrote for benches/datasheet.toml")
     parser.add_argument("out", help="folder for the PNG files")
     args = parser.parse_args(argv)
     values = os.path.join(args.runs, "values.csv")
@@ -139,6 +240,9 @@ def main(argv=None):
         gain = row_values(values, "conv_gain")
         current = lna_currents(args.runs)
         record = calibration_record(args.runs)
+        gain_curve = if_gain_curve(args.gain_runs)
+        two_tone = two_tone_levels(args.runs)
+        residual = search_residuals(args.runs)
     except MeasureError as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
@@ -146,7 +250,11 @@ def main(argv=None):
     plot_s11(curves, os.path.join(args.out, "s11.png"))
     plot_corners(noise_figure, gain, current, os.path.join(args.out, "corners.png"))
     plot_calibration(record, os.path.join(args.out, "calibration.png"))
-    print(f"datasheet_plots: wrote s11.png, corners.png and calibration.png in {args.out}")
+    plot_if_gain(gain_curve, os.path.join(args.out, "if_gain.png"))
+    plot_two_tone(two_tone, os.path.join(args.out, "two_tone.png"))
+    plot_residuals(residual, os.path.join(args.out, "residuals.png"))
+    print(f"datasheet_plots: wrote s11.png, corners.png, calibration.png, if_gain.png, two_tone.png "
+          f"and residuals.png in {args.out}")
     return 0
 
 

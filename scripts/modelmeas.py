@@ -333,37 +333,44 @@ def intercept(levels, fundamental_db, product_db):
     return (fundamental_offset - product_offset) / (product_slope - fundamental_slope)
 
 
-def two_tone(levels, time, output, tones=TONES_HZ):
-    """Intercept of each third-order product, from the levels well below it."""
+def two_tone_table(levels, time, output, tones=TONES_HZ):
+    """Output amplitude of the lower tone and of each third-order product at each input level."""
     low, high = sorted(tones)
     products = {"lower": 2 * low - high, "upper": 2 * high - low}
     table = {}
     for level in np.unique(levels):
         rows = levels == level
         record_time = time[rows] - time[rows][0]
-        fundamental = abs(tone_phasor(record_time, output[rows], low))
         table[level] = {name: abs(tone_phasor(record_time, output[rows], abs(frequency)))
                         for name, frequency in products.items()}
-        table[level]["fundamental"] = fundamental
-    ordered = sorted(table)
-    if len(ordered) < 3:
+        table[level]["fundamental"] = abs(tone_phasor(record_time, output[rows], low))
+    if len(table) < 3:
         raise MeasureError("a two-tone record needs three levels")
+    return table
+
+
+def intercept_fit(table, name):
+    """Intercept of one product, the levels fitted and the fundamental's and product's lines in dB."""
+    ordered = sorted(table)
 
     # Fit the lowest levels, then keep those at least 25 dB under the intercept
-    results = {}
-    for name in products:
-        chosen = ordered[:3]
-        for _ in range(3):
-            x = np.array(chosen)
-            fundamental_db = 20 * np.log10([table[level]["fundamental"] for level in chosen])
-            product_db = 20 * np.log10([table[level][name] for level in chosen])
-            point = intercept(x, fundamental_db, product_db)
-            below = [level for level in ordered if level <= point - INTERCEPT_BACKOFF_DB]
-            if len(below) < 3 or below == chosen:
-                break
-            chosen = below
-        results[name] = point
-    return results
+    chosen = ordered[:3]
+    for _ in range(3):
+        x = np.array(chosen)
+        fundamental_db = 20 * np.log10([table[level]["fundamental"] for level in chosen])
+        product_db = 20 * np.log10([table[level][name] for level in chosen])
+        point = intercept(x, fundamental_db, product_db)
+        below = [level for level in ordered if level <= point - INTERCEPT_BACKOFF_DB]
+        if len(below) < 3 or below == chosen:
+            break
+        chosen = below
+    return point, list(x), np.polyfit(x, fundamental_db, 1), np.polyfit(x, product_db, 1)
+
+
+def two_tone(levels, time, output, tones=TONES_HZ):
+    """Intercept of each third-order product, from the levels well below it."""
+    table = two_tone_table(levels, time, output, tones)
+    return {name: intercept_fit(table, name)[0] for name in ("lower", "upper")}
 
 
 def load_table(path, columns):
@@ -383,11 +390,21 @@ def read_two_tone(path):
     return two_tone(data[:, 0], data[:, 1], data[:, 2])
 
 
-def read_residuals(path, runs):
+def read_two_tone_table(path):
+    data = load_table(path, ("level_dbm", "time", "if_out"))
+    return two_tone_table(data[:, 0], data[:, 1], data[:, 2])
+
+
+def residuals(path, runs):
+    """Signed IF offset left by each search, in volts."""
     data = load_table(path, ("run", "offset", "comparator", "phase", "code", "residual"))
     if data.shape[0] != runs:
         raise MeasureError(f"{path}: {data.shape[0]} searches, not {runs}")
-    return float(np.max(np.abs(data[:, 5])))
+    return data[:, 5]
+
+
+def read_residuals(path, runs):
+    return float(np.max(np.abs(residuals(path, runs))))
 
 
 def run_model(folder, parameter_path, seed, runs):

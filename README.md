@@ -136,7 +136,7 @@ line of `SIGNOFF OPEN` means that everything that failed is on the list in `sign
 | `make twice` | runs two CAL_EN edges without reset in the whole circuit, at typical |
 | `make sar` | runs the search's own testbench, its reset test and its bench around a real-number model in Icarus |
 | `make flow` | takes the search through the OpenROAD flow on sky130_fd_sc_hd and prints violations and slack |
-| `make datasheet` | runs the LNA and whole-circuit benches at every corner and draws the datasheet's plots into doc/ |
+| `make datasheet` | runs the LNA, whole-circuit and model benches at every corner and the chain's gain over IF frequency at typical, and draws the datasheet's plots into doc/ |
 | `make layout-plots` | draws the pictures of the three layouts into doc/ |
 
 ## Files
@@ -148,7 +148,7 @@ line of `SIGNOFF OPEN` means that everything that failed is on the list in `sign
 | spice | top level (`panif.spice`), off-core coils, the search in d_cosim |
 | rtl | offset search and its d_cosim wrapper |
 | flow | OpenROAD flow configuration, constraints and run script of the search |
-| benches | ngspice decks, and the crossings' configuration |
+| benches | ngspice decks, and the configurations of the crossings and of the datasheet's own runs |
 | scripts | LNA optimiser, measurements, the finger fold, plots |
 | tests | unit tests, the search's testbenches, cases, planted faults |
 | signoff | configurations, the specification's locked limits, the list of open items |

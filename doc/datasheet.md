@@ -21,11 +21,11 @@ over -40 to 105 C.
 ```
 
 The gate, source and drain coils of the LNA (Lg = 6.1 nH, Ls = 0.7 nH, Ld = 2.05 nH, each with a Q
-of 10 at 2.44 GHz) are outside the drawn core. Every figure below comes from one run of `.ci/run`
-(`make test`) on a clean clone of commit 6972e8b on 22 December 2026. The LNA, LO buffer and mixer
-were simulated as their extracted layouts and the IF amplifier, bias, comparator and DAC as
-schematics. Figures marked "model" come from the real-number model, whose parameters that same run
-measured on the transistors at each corner.
+of 10 at 2.44 GHz) are outside the drawn core. Every figure below whose text names no other run
+comes from one run of `.ci/run` (`make test`) on a clean clone of commit 6972e8b on 22 December
+2026. The LNA, LO buffer and mixer were simulated as their extracted layouts and the IF amplifier,
+bias, comparator and DAC as schematics. Figures marked "model" come from the real-number model,
+whose parameters that same run measured on the transistors at each corner.
 
 ## Pins
 
@@ -93,6 +93,25 @@ moves with the corner. Its gain and match move little.
 
 ![S11 at the corners](s11.png)
 
+![Conversion gain over IF frequency at typical](if_gain.png)
+
+The conversion gain is flat to 1 MHz and falls by 1.4 dB at 10 MHz, mostly in the mixer's RC pole
+near 20 MHz. It was measured on the extracted core at tt with the DAC at mid code and no search,
+from eight tones of -60 dBm each, 0.25 to 10 MHz above the LO, in one 4.1 us transient. The largest
+output at a frequency without a tone was 67 dB under the weakest tone, and a product of that size
+would move a point by less than 0.01 dB. The dashed line is the specification's 30 dB limit.
+This plot was drawn from the run `signoff sim benches/datasheet.toml if_gain --corner tt` at commit
+c456ef5 with the changes that add it.
+
+![Two-tone test on the model at typical](two_tone.png)
+
+The input intercept is a model figure. The model applies each block's third-order coefficient, as
+measured on the transistors at the same corner, to two equal tones 1 and 2.2 MHz above the LO from
+-60 to -20 dBm each, with its noise off. The lines are fitted to the levels at least 25 dB below the
+intercept, and both third-order products meet the fundamental at -17.5 dBm at tt. This plot was drawn
+from the run `signoff sim signoff/panif.toml model --corner tt` at commit c456ef5 with the changes
+that add it.
+
 ## Calibration
 
 A search takes four clocks for each of the six bits: the trial bit is set, the DAC and the IF settle
@@ -107,6 +126,13 @@ plus the comparator's offset. Over 10,000 drawn offsets on the model the largest
 The record above is the whole circuit at typical: CAL_EN rises at 40 ns, the code steps through the
 search, and a -50 dBm tone 2 MHz above the LO starts after CAL_DONE.
 
+![Residual offset after the search on the model at typical](residuals.png)
+
+The histogram holds the model's 10,000 searches at tt from offsets drawn across the DAC's span, with
+the comparator's offset drawn at 4 mV sigma, without and with the -65 dBm tone. The largest residual
+was 19.6 mV without the tone and 23.9 mV with it, inside the 30 mV limit (dashed). This plot was drawn
+from the same model run as the two-tone test.
+
 ## Layout
 
 The LNA (146 x 89 um), the LO buffer (53 x 53 um) and the mixer are drawn in Magic.
@@ -115,6 +141,7 @@ The LNA (146 x 89 um), the LO buffer (53 x 53 um) and the mixer are drawn in Mag
 |---|---|---|
 | ![LNA layout](lna_layout.png) | ![LO buffer layout](lo_buffer_layout.png) | ![Mixer layout](mixer_layout.png) |
 
-The plots are drawn by scripts/datasheet_plots.py from the sign-off's run folder, and the layout
-pictures by scripts/layout_png.py (`make datasheet` and `make layout-plots`). The two-tone record and
-the residual histogram of the model, and the conversion gain over IF frequency, are not drawn yet.
+The plots are drawn by scripts/datasheet_plots.py, and the layout pictures by scripts/layout_png.py
+(`make datasheet` and `make layout-plots`). `make datasheet` runs the benches behind the plots at
+every corner, except the gain over IF frequency, which it runs at typical only because its transient
+of the whole chain takes about 6 CPU minutes.

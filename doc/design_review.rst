@@ -85,9 +85,11 @@ case breaks a binding row and minor where it breaks a figure or a procedure.
      - Moving gain into the IF stage at fixed current lowers its own intercept faster than it helps
        the chain's.
      - minor
-     - The IIP3 stretch row needs more IF current or a feedback IF stage, and the 30 dB gain row
-       comes first.
-     - not run yet: the model's iip3_dbm beside frontend.gain_db
+     - The gain that the first circuit had above the plan sat in the mixer (13.7 dB against 9 dB).
+       Its transconductor is now narrower at the same current, which leaves 10.6 dB in the mixer and
+       about 34 dB in the chain and lifts the intercept above -15 dBm on the model at every corner
+       (design notes, Chain linearity).
+     - iip3 (model bench) beside conv_gain (frontend) at every corner
    * - R11
      - The constant-gm bias gives the LNA about 1.5 mA at ss_cold and 2.6 mA at ff_cold, not
        2.5 mA everywhere.

@@ -97,6 +97,14 @@ def search_residuals(folder, corner="tt"):
             residuals(os.path.join(run, "model_search_tone.dat"), SEARCH_RUNS) * 1e3)
 
 
+def save(figure, path):
+    import matplotlib.pyplot as plt
+
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
 def plot_s11(curves, path):
     import matplotlib.pyplot as plt
 
@@ -109,9 +117,7 @@ def plot_s11(curves, path):
     axes.set_ylabel("S11 (dB)")
     axes.legend(loc="lower left", fontsize=8)
     axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save(figure, path)
 
 
 def plot_corners(noise_figure, gain, current, path):
@@ -130,9 +136,7 @@ def plot_corners(noise_figure, gain, current, path):
     for axes in (left, right):
         axes.set_xticks(positions, CORNERS, fontsize=8)
         axes.grid(True, axis="y", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save(figure, path)
 
 
 def plot_calibration(record, path):
@@ -151,9 +155,7 @@ def plot_calibration(record, path):
     codes.set_ylabel("DAC code", color="tab:red")
     codes.set_ylim(-2, 66)
     codes.legend(loc="lower right", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save(figure, path)
 
 
 def plot_if_gain(curve, path):
@@ -170,9 +172,7 @@ def plot_if_gain(curve, path):
     axes.set_ylim(GAIN_LIMIT_DB - 2, max(gain) + 2)
     axes.legend(loc="lower left", fontsize=8)
     axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save(figure, path)
 
 
 def plot_two_tone(record, path):
@@ -198,9 +198,7 @@ def plot_two_tone(record, path):
     axes.set_title("model, tt", fontsize=9)
     axes.legend(loc="lower right", fontsize=8)
     axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save(figure, path)
 
 
 def plot_residuals(record, path):
@@ -221,9 +219,7 @@ def plot_residuals(record, path):
     axes.set_title(f"model, tt, {quiet.size} searches each", fontsize=9)
     axes.legend(loc="upper left", fontsize=8)
     axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save(figure, path)
 
 
 def main(argv=None):

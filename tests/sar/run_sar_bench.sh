@@ -7,7 +7,7 @@ mkdir -p "$out"
 rm -f "$out/tb_sar_bench" "$out/tb_sar_bench.log" "$out/tb_sar_bench.status"
 
 echo "compiling tests/sar/tb_sar_bench.sv"
-iverilog -g2012 -Wall -Wno-timescale -o "$out/tb_sar_bench" tests/sar/tb_sar_bench.sv rtl/offset_search.sv
+iverilog -g2012 -Wall -Wno-timescale -I tests/sar -o "$out/tb_sar_bench" tests/sar/tb_sar_bench.sv rtl/offset_search.sv
 
 # Run it and keep vvp's status through the pipe
 echo "running the bench"

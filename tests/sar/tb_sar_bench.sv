@@ -4,11 +4,7 @@
 
 module tb_sar_bench;
 
-    // Search timing
-    localparam real CLOCK_PERIOD = 31.25;
-    localparam real EARLIEST_DONE = 27 * CLOCK_PERIOD;
-    localparam real LATEST_DONE = 28 * CLOCK_PERIOD;
-    localparam logic [5:0] MID_SCALE = 6'b100000;
+`include "search_sequences.svh"
 
     // DAC and IF load at typical
     // Bit b steers its own 2**b units, each to one side of the load or the other, so one code step
@@ -39,22 +35,12 @@ module tb_sar_bench;
     integer offset_seed = 5303;
     integer noise_seed = 8861;
 
-    logic       clk = 1'b0;
-    logic       rst_n;
-    logic       cal_en = 1'b0;
-    logic       decision = 1'b0;
-    logic [5:0] code;
-    logic       cmp_clk;
-    logic       cal_done;
-    logic       lna_on;
-
     // Model state
     real unit_ua[UNITS];
     real dac_mv[64];
     real comparator_offset_mv = 0.0;
     real largest_step_mv;
     real least_step_mv;
-    real offset_mv = 0.0;
     real dac_start_mv = 0.0;
     real dac_target_mv = 0.0;
     real dac_change = 0.0;
@@ -65,33 +51,16 @@ module tb_sar_bench;
     int  passed = 0;
     int  failures = 0;
     bit  watching = 1'b0;
-    real enable_time = 0.0;
-    real done_time = 0.0;
     real mute_time = 0.0;
-    int  done_rises = 0;
-    int  strobes = 0;
     real strobe_times[$];
     real strobe_noise[$];
-    real span_offsets[8] = '{-200.0, -160.0, -157.6, -156.4, 156.4, 157.6, 160.0, 200.0};
+    real span_offsets[] = '{-200.0, -160.0, -157.6, -156.4, 156.4, 157.6, 160.0, 200.0};
     real last_residual_mv;
     real least_residual_mv;
     real greatest_residual_mv;
     int  noise_decided = 0;
     int  beyond_span = 0;
     int  searches = 0;
-
-    offset_search dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .cal_en  (cal_en),
-        .decision(decision),
-        .code    (code),
-        .cmp_clk (cmp_clk),
-        .cal_done(cal_done),
-        .lna_on  (lna_on)
-    );
-
-    always #(CLOCK_PERIOD / 2) clk = ~clk;
 
     task automatic check(input bit condition, input string message);
         if (condition) begin
@@ -199,38 +168,15 @@ module tb_sar_bench;
                   $sformatf("LNA on at a strobe or in the three clocks before it (lna_on %b, muted %0.3f ns before)",
                             lna_on, $realtime - mute_time));
 
-    // Check that the LNA is on once the search is done
-    always @(posedge clk) begin
-        #1;
-        if (rst_n === 1'b1 && cal_done === 1'b1)
-            check(lna_on === 1'b1, "LNA muted after the search");
-    end
-
     // Check every output change for unknown bits
     always @(code or cmp_clk or cal_done or lna_on)
         if (watching)
             check((^{code, cmp_clk, cal_done, lna_on}) !== 1'bx,
                   $sformatf("unknown output: code %b, cmp_clk %b, cal_done %b, lna_on %b", code, cmp_clk, cal_done, lna_on));
 
-    always @(posedge cal_done) begin
-        done_rises++;
-        done_time = $realtime;
-    end
-
-    // Raise cal_en a given time after a clk rising edge
-    task automatic raise_enable(input real delay_ns);
-        @(posedge clk);
-        #(delay_ns);
-        cal_en = 1'b1;
-        enable_time = $realtime;
+    task automatic forget_strobes;
         strobe_times.delete();
         strobe_noise.delete();
-    endtask
-
-    // Drop cal_en for three clocks
-    task automatic drop_enable;
-        cal_en = 1'b0;
-        repeat (3) @(posedge clk);
     endtask
 
     // Wait for cal_done and check the search that led to it
@@ -301,17 +247,13 @@ module tb_sar_bench;
                      name, offset_mv, found, wanted, elapsed, last_residual_mv);
     endtask
 
-    // Stop a run that hangs
-    initial begin
-        #4000000;
-        check(1'b0, "the sequences did not end within 4 ms");
-        $fatal(1, "offset search bench hung");
-    end
+    initial stop_hung_run(4000.0);
 
     initial begin : sequences
         real earliest;
         real latest;
-        int  strobes_before;
+        real offset;
+        real delay_ns;
         int  failures_before;
 
         settle_limit_mv = 2.0 * SPAN_MV * $exp(-3.0 * CLOCK_PERIOD / SETTLE_NS);
@@ -322,93 +264,23 @@ module tb_sar_bench;
         $display("residual bound: (-Vos - %0.3f mV, Dmax - Vos + %0.3f mV]",
                  NOISE_LIMIT_MV + settle_limit_mv, NOISE_LIMIT_MV + settle_limit_mv);
 
-        // Power up as the whole-circuit benches do
+        // Draw the first die in reset
         #1 rst_n = 1'b0;
         #1 watching = 1'b1;
         draw_die(0);
-        $display("power-up: reset released at 20 ns, CAL_EN at 40 ns");
-        #3;
-        check(code === MID_SCALE && cal_done === 1'b0 && cmp_clk === 1'b0 && lna_on === 1'b1,
-              $sformatf("outputs in reset: code %b, cal_done %b, cmp_clk %b, lna_on %b", code, cal_done, cmp_clk, lna_on));
-        offset_mv = 23.4;
-        #15 rst_n = 1'b1;
-        #20 cal_en = 1'b1;
-        enable_time = $realtime;
-        strobe_times.delete();
-        strobe_noise.delete();
-        expect_search("power-up", 1'b1);
-        repeat (10) @(posedge clk);
-        check(cal_done === 1'b1, "cal_done did not stay high");
 
-        // Enable twice without reset
-        $display("second enable without reset");
-        drop_enable();
-        offset_mv = -41.7;
-        raise_enable(7.0);
-        for (int clocks = 0; clocks < 5 && cal_done !== 1'b0; clocks++)
-            @(cal_done or posedge clk);
-        check(cal_done === 1'b0 && $realtime - enable_time > 2 * CLOCK_PERIOD && $realtime - enable_time <= 3 * CLOCK_PERIOD,
-              $sformatf("cal_done is %b %0.3f ns after CAL_EN", cal_done, $realtime - enable_time));
-        expect_search("second enable", 1'b1);
+        // Run the shared sequences
+        power_up();
+        second_enable();
+        enable_during_search();
+        reset_during_search();
 
-        // Enable again during a search
-        $display("enable during a search");
-        drop_enable();
-        offset_mv = 61.0;
-        raise_enable(12.0);
-        repeat (12) @(posedge clk);
-        check(cal_done === 1'b0, "cal_done high during a search");
-        drop_enable();
-        offset_mv = -12.2;
-        raise_enable(3.0);
-        expect_search("restart", 1'b1);
-
-        // Reset during a search with CAL_EN held
-        $display("RST_N low for 50 ns during a search, CAL_EN held high");
-        drop_enable();
-        offset_mv = 7.7;
-        raise_enable(20.0);
-        repeat (14) @(posedge clk);
-        #9 rst_n = 1'b0;
-        #1;
-        check(code === MID_SCALE && cal_done === 1'b0 && cmp_clk === 1'b0 && lna_on === 1'b1,
-              $sformatf("outputs in reset: code %b, cal_done %b, cmp_clk %b, lna_on %b", code, cal_done, cmp_clk, lna_on));
-        #49 rst_n = 1'b1;
-        strobes_before = strobes;
-        repeat (40) @(posedge clk);
-        check(strobes == strobes_before, "a search ran after reset without a new CAL_EN edge");
-        check(code === MID_SCALE && cal_done === 1'b0 && cmp_clk === 1'b0,
-              $sformatf("outputs after reset: code %b, cal_done %b, cmp_clk %b", code, cal_done, cmp_clk));
-        drop_enable();
-        raise_enable(5.0);
-        expect_search("after reset", 1'b1);
-
-        // Sweep the CAL_EN edge across one clk period
-        $display("CAL_EN edge swept across one clk period in 0.25 ns steps");
-        offset_mv = -3.1;
-        earliest = 1.0e9;
-        latest = 0.0;
         failures_before = failures;
-        for (int step = 0; step < 125; step++) begin
-            drop_enable();
-            raise_enable(0.25 * step);
-            expect_search($sformatf("edge %0.2f ns after clk", 0.25 * step), 1'b0);
-            if (done_time - enable_time < earliest)
-                earliest = done_time - enable_time;
-            if (done_time - enable_time > latest)
-                latest = done_time - enable_time;
-        end
+        sweep_enable_edge(0.25, 1'b0, earliest, latest);
         $display("  cal_done %0.3f to %0.3f ns after CAL_EN (%0.3f to %0.3f clocks), %0d failures",
                  earliest, latest, earliest / CLOCK_PERIOD, latest / CLOCK_PERIOD, failures - failures_before);
 
-        // End the span at both sides
-        $display("offsets at and beyond the span");
-        foreach (span_offsets[index]) begin
-            offset_mv = span_offsets[index];
-            drop_enable();
-            raise_enable(25.0);
-            expect_search($sformatf("offset %0.1f mV", offset_mv), 1'b1);
-        end
+        search_span_ends(span_offsets);
 
         // Draw offsets across the span on every die
         $display("%0d drawn offsets on each of %0d dies", OFFSETS_PER_DIE, DIES);
@@ -421,10 +293,9 @@ module tb_sar_bench;
                 draw_die(die);
             end
             for (int index = 0; index < OFFSETS_PER_DIE; index++) begin
-                offset_mv = $dist_uniform(offset_seed, -157500, 157500) / 1000.0;
-                drop_enable();
-                raise_enable($dist_uniform(offset_seed, 1, 30));
-                expect_search($sformatf("die %0d offset %0.3f mV", die, offset_mv), 1'b0);
+                offset = $dist_uniform(offset_seed, -157500, 157500) / 1000.0;
+                delay_ns = $dist_uniform(offset_seed, 1, 30);
+                search_offset(offset, delay_ns, $sformatf("die %0d offset %0.3f mV", die, offset), 1'b0);
             end
             $display("  die %0d: residual %0.3f to %0.3f mV, bound %0.3f to %0.3f mV, %0d failures",
                      die, least_residual_mv, greatest_residual_mv, -comparator_offset_mv - NOISE_LIMIT_MV - settle_limit_mv,

@@ -16,14 +16,14 @@ iref 0 ibias 20u
 vrf rf_source 0 dc 0 ac 1
 rsource rf_source rf_in 50
 
-* Mixer input: coupling MIM into the transconductor's gate, biased as in the mixer from 40 uA.
+* Mixer input: coupling MIM into the transconductor's gate, biased as in the mixer from 20 uA.
 * The transconductor's drain is held at vdd, which keeps it saturated as the switches' tail does.
 xcouple lna_out gm_gate sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
-xgm vdd gm_gate 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4
+xgm vdd gm_gate 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-imix 0 gm_bias 40u
+imix 0 gm_bias 20u
 xgm_diode gm_bias gm_bias 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'

@@ -32,12 +32,12 @@ xswitch_p if_p out_n tail 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
-* Mixer transconductor at its operating current, biased as in the mixer from 40 uA
-xgm tail gm_gate 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4
+* Mixer transconductor at its operating current, biased as in the mixer from 20 uA
+xgm tail gm_gate 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-imix 0 gm_bias 40u
+imix 0 gm_bias 20u
 xgm_diode gm_bias gm_bias 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'

@@ -17,13 +17,13 @@ vlon lo_n_source 0 sin({vdd - 0.32} 0.4 2.44g 0 0 180)
 rlop lo_p_source lo_p 300
 rlon lo_n_source lo_n 300
 
-* ibias from a PMOS mirror sized as the bias cell's mixer output, 40 uA at typical
+* ibias from a PMOS mirror sized as the bias cell's output, 20 uA at typical
 iref reference 0 10u
 xref reference reference vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=32 nf=4
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xout ibias reference vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=128 nf=16
+xout ibias reference vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=64 nf=8
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0

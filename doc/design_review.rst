@@ -85,11 +85,10 @@ case breaks a binding row and minor where it breaks a figure or a procedure.
      - Moving gain into the IF stage at fixed current lowers its own intercept faster than it helps
        the chain's.
      - minor
-     - The gain that the first circuit had above the plan sat in the mixer (13.7 dB against 9 dB).
-       Its transconductor is now narrower at the same current, which leaves 10.6 dB in the mixer and
-       about 34 dB in the chain and lifts the intercept above -15 dBm on the model at every corner
-       (design notes, Chain linearity).
-     - iip3 (model bench) beside conv_gain (frontend) at every corner
+     - The IIP3 stretch row needs more IF current or a feedback IF stage, and the 30 dB gain row
+       comes first. Three attempts on the mixer's transconductor are recorded in the design notes
+       (Chain linearity); the one that met the row cost the gain rows at the hot crossings.
+     - iip3 (model bench) printed at every corner, beside conv_gain
    * - R11
      - The constant-gm bias gives the LNA about 1.5 mA at ss_cold and 2.6 mA at ff_cold, not
        2.5 mA everywhere.

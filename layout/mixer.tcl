@@ -7,7 +7,7 @@ set feed_w 0.35
 set feed_l 20
 set finger_w 5
 set gate_l 0.15
-set gm_fingers 4
+set gm_fingers 8
 set ref_w 1
 set rf_cap 22
 set if_cap_w 25
@@ -235,7 +235,7 @@ via mcon 1.3 [expr {$ring_bottom - 0.5}] 0.17
 vwire metal1 1.3 [expr {$ring_bottom - 0.5}] $vss_y $bus
 
 # Tie the switch ring to the transconductor's ring, under the lo_n wiring
-rect locali 0.5 [expr {$switch_y - $half_w - 0.8}] 1.0 [expr {$gm_y + $half_w + 0.8}]
+rect locali 1.5 [expr {$switch_y - $half_w - 0.8}] 2.0 [expr {$gm_y + $half_w + 0.8}]
 
 # Connect the reference diode: gate to drain, source and ring to vss, drain to the feed resistor
 # With its gate contact on top only, the generator shifts the device 0.155 um down

@@ -139,13 +139,12 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1340 -380 0 1 {name=l27 lab=vdd}
 T {two M4 units} 1250 -210 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -380 0 0 {name=M7 W=128 L=2 nf=16 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -380 0 0 {name=M7 W=64 L=2 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1690 -380 0 1 {name=l31 lab=vdd}
-T {four M4 units, for the mixer's
-reference at 1:20} 1600 -210 0 0 0.15 0.15 {}
+T {two M4 units} 1600 -210 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1950 -380 0 0 {name=M8 W=64 L=2 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

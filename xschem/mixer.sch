@@ -79,12 +79,12 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 130 -20 0 0 {name=l4 lab=vss}
 T {switch, matched to M2} 220 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -20 130 0 0 {name=M1 W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -20 130 0 0 {name=M1 W=40 L=0.15 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {transconductor, 1 mA from 40 uA; W=20 gives
-0.19 V overdrive and 3.5 dB less gain for IIP3} 50 120 0 0 0.15 0.15 {}
+T {transconductor, 0.8 mA
+at 40x the reference} 50 120 0 0 0.15 0.15 {}
 C {lab_wire.sym} 40 40 0 0 {name=l5 lab=tail}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 130 3 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 T {RF coupling, 1 pF
@@ -97,5 +97,5 @@ C {sky130_fd_pr/nfet_01v8.sym} -300 250 0 0 {name=M4 W=1 L=0.15 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {reference diode, 40 uA,
+T {reference diode, 20 uA,
 same L as M1} -480 260 0 0 0.15 0.15 {}

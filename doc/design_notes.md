@@ -194,39 +194,40 @@ vss, are left out. The wiring capacitors are kept as they are.
 
 ## Chain linearity
 
-**The mixer's 13.7 dB of conversion gain held the chain's IIP3 at -17.5 dBm at tt and -20.0 dBm at
-ff_cold.** The model bench's third-order coefficients (run of commit 6972e8b) put the mixer at about
--16 dBm and the IF amplifier at about -17 dBm referred to RF_IN at tt, and the LNA near +6 dBm, so the
-two stages after the LNA set the intercept. The mixer ran 4.7 dB above the plan's 9 dB of conversion
-gain. Each stage's intercept referred to RF_IN was estimated from the block decks of the model bench
-(model_lna, model_mixer, model_if) as the power sum of sqrt(4/3 |a1/a3|) over the gain ahead. That
-estimate reads about 2 dB below the model's two-tone figure at the same corner, so it was used to rank
-changes, and the adopted one was run on the model. Three changes to the transconductor were tried:
+**The stretch intercept of -15 dBm is out of reach without taking gain from the mixer that its hot
+crossings need.** The model bench's third-order coefficients (run of commit 6972e8b) put the mixer at
+about -16 dBm and the IF amplifier at about -17 dBm referred to RF_IN at tt, and the LNA near +6 dBm,
+so the two stages after the LNA set the chain's -17.5 dBm (-20.0 dBm at ff_cold). Each stage's
+intercept referred to RF_IN was estimated from the block decks of the model bench (model_lna,
+model_mixer, model_if, run by hand on copies of the netlist) as the power sum of sqrt(4/3 |a1/a3|)
+over the gain ahead. That estimate reads about 2 dB below the model's two-tone figure at the same
+corner, so it ranked the changes, and the last one was run on the model. Three changes to the mixer's
+transconductor were tried:
 
 | Change | Chain gain tt / ff_cold (dB) | Estimate tt / ff_cold (dBm) |
 |---|---|---|
 | as drawn, W = 40 um | 38.1 / 37.7 | -19.6 / -21.7 |
-| 50 ohm of source degeneration | 33.0 / 32.7 | -14.6 / -15.2 |
-| W = 25 um at 1.25 times the current | 36.2 / 35.2 | -17.8 / -17.3 |
-| W = 20 um at the same current | 34.5 / 33.7 | -15.8 / -16.0 |
+| 1. 50 ohm of source degeneration | 33.0 / 32.7 | -14.6 / -15.2 |
+| 2. W = 25 um at 1.25 times the current | 36.2 / 35.2 | -17.8 / -17.3 |
+| 3. W = 20 um at the same current | 34.5 / 33.7 | -15.8 / -16.0 |
 
 At the same current the mixer's output intercept stayed within 0.5 dB whether its gain was lowered by
 degeneration or by width, and W = 30 um at 1.5 times the current lowered it by 2.5 dB. That points at
 the switches' headroom under the loads rather than at the transconductor, so the chain's intercept
-trades about 1:1 with the mixer's gain. Degeneration bought no more intercept for each dB of gain and
-needs a resistor in the drawn cell, so the transconductor is now
-W = 20 um in four fingers at about 1 mA (0.19 V overdrive). The mixer's reference diode stays at 1 um,
-and the bias cell's mixer output doubles to four units (40 uA at typical) to keep the current, because a
-0.5 um diode would match worse. With the cell redrawn, `signoff sim signoff/panif.toml model` at each
-corner (this change, 22 December 2026) read -14.2, -14.4, -14.3 and -14.9 dBm at tt, ss_cold, ss_hot and
-ff_cold, with a chain gain of 34.3 to 35.0 dB.
+trades about 1:1 with the mixer's gain. The third change was drawn (four fingers, the bias cell's
+mixer output doubled to keep the current) and met the row on the model at every corner:
+`signoff sim signoff/panif.toml model` read -14.2, -14.4, -14.3 and -14.9 dBm at tt, ss_cold, ss_hot
+and ff_cold, and the mixer's own configuration passed with 10.4 to 11.7 dB. `make crossings` on it
+then read 6.7 dB of mixer gain at ff_hot_low against the mixer's 9 dB row (8.3 and 8.8 dB at the two
+other hot crossings) and 30.08 dB for the whole circuit against the 30 dB row, where the drawn mixer
+gives 9.5 and 33.0 dB. The mixer's gain at the fast, hot, low-supply crossing had 0.5 dB to spare, so
+the width was put back, and the row stays open. Reaching it needs a larger output intercept in the
+mixer and the IF amplifier (lower LO common mode for the switches' headroom, more IF current, or a
+feedback IF stage), not less gain.
 
-**The block benches still loaded the LNA and LO buffer with the old transconductor.** benches/lna_block.sp,
-lo_buffer_block.sp and mixer_block.sp model the mixer's transconductor and its reference as their
-next stage, so they now carry W = 20 um from 40 uA, and lo_buffer_block.sp also had the mixer loads of
-before the load change (1.41 x 2.05 um). Before mixer_block.sp was mended it read 8.3 dB at ss_hot
-against the 9 dB row, because its reference was still 20 uA. With it mended, `signoff run
-signoff/mixer.toml` read 10.4 to 11.7 dB.
+**The LO buffer's block bench still loaded the switches with the mixer's old loads.**
+benches/lo_buffer_block.sp modelled the mixer's loads as 1.41 x 2.05 um from before the loads were
+redrawn for their mismatch. It now carries the drawn 5.73 x 14.19 um.
 
 ## Offset search under an RF tone
 

@@ -28,8 +28,8 @@ xdut vdd 0 in_p in_n clk out_p out_n comparator
 * Hold the input pair's drains at the precharge level for the noise run only
 * These are open (1e15 ohm) for the ramp and set to 10 ohm below; they make no noise of their own.
 vhold hold 0 {vdd}
-rholdp hold xdut.p 1e15 noisy=0
-rholdn hold xdut.q 1e15 noisy=0
+rholdp hold xdut.integration_p 1e15 noisy=0
+rholdn hold xdut.integration_n 1e15 noisy=0
 cout_p out_p 0 5f
 cout_n out_n 0 5f
 
@@ -45,7 +45,7 @@ set wr_vecnames
 alter rholdp = 10
 alter rholdn = 10
 op
-noise v(xdut.p, xdut.q) vdiff lin 1 100e6 100e6
+noise v(xdut.integration_p, xdut.integration_n) vdiff lin 1 100e6 100e6
 wrdata model_comparator_noise.dat inoise_spectrum onoise_spectrum
 alter rholdp = 1e15
 alter rholdn = 1e15

@@ -156,9 +156,10 @@ were found by reading the plan for the model and the search's bench, before eith
    * - R17
      - All seven schematics were devices joined only by net labels.
      - serious
-     - The LNA, LO buffer and mixer are redrawn as circuits with wires, signal from left to right and
-       supplies at top and bottom. The IF amplifier, bias, comparator and DAC are not redrawn yet.
-     - the drawn cells' schematics, which LVS compares with their layouts
+     - All seven are redrawn as circuits with wires, signal from left to right and supplies at top
+       and bottom, and every inner net carries a name from a wire label.
+     - the drawn cells' schematics, which LVS compares with their layouts; the netlists of the
+       other four, which hold no net1 and up
    * - R18
      - Magic extracts every finger as its own transistor, so the drawn core would raise the
        whole-circuit run cost several times.

@@ -258,6 +258,10 @@ def comparator_parameters(folder):
                       os.path.join(folder, "model_comparator_parameters.txt"))
     density = single_row(os.path.join(folder, "model_comparator_noise.dat"), ["inoise_spectrum"])["inoise_spectrum"]
 
+    # Fail on zero noise, which hold resistors on a node name the comparator lacks would give
+    if not density > 0:
+        raise MeasureError(f"comparator input noise {density:.4g}; the hold resistors reached no comparator node")
+
     # Integrate the input pair's density over 1 / (2 x decision time)
     bandwidth = 1.0 / (2.0 * trip["delay_ns"] * 1e-9)
     return {"comparator_offset": trip["offset_mv"] * 1e-3,

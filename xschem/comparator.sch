@@ -84,7 +84,7 @@ N 480 -470 680 -470 {lab=strobe}
 N 480 -370 520 -370 {lab=strobe}
 N 480 -180 960 -180 {lab=strobe}
 C {lab_pin.sym} 480 -300 0 1 {name=l34 lab=strobe}
-T {latch: a falls first when in_p > in_n} 540 -580 0 0 0.25 0.25 {}
+T {latch: latch_p falls first when in_p > in_n} 540 -580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -470 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -119,18 +119,18 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1280 -470 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 1320 -470 0 1 {name=l11 lab=strobe}
 T {precharge} 1300 -540 0 0 0.15 0.15 {}
-N 720 -440 900 -440 {lab=a}
-N 900 -440 900 -430 {lab=a}
-N 900 -430 900 -400 {lab=a}
-N 900 -430 1060 -430 {lab=a}
-N 1060 -470 1060 -430 {lab=a}
-N 1060 -430 1060 -370 {lab=a}
-N 1280 -440 1100 -440 {lab=b}
-N 1100 -440 1100 -410 {lab=b}
-N 1100 -410 1100 -400 {lab=b}
-N 940 -410 1100 -410 {lab=b}
-N 940 -470 940 -410 {lab=b}
-N 940 -410 940 -370 {lab=b}
+N 720 -440 900 -440 {lab=latch_p}
+N 900 -440 900 -430 {lab=latch_p}
+N 900 -430 900 -400 {lab=latch_p}
+N 900 -430 1060 -430 {lab=latch_p}
+N 1060 -470 1060 -430 {lab=latch_p}
+N 1060 -430 1060 -370 {lab=latch_p}
+N 1280 -440 1100 -440 {lab=latch_n}
+N 1100 -440 1100 -410 {lab=latch_n}
+N 1100 -410 1100 -400 {lab=latch_n}
+N 940 -410 1100 -410 {lab=latch_n}
+N 940 -470 940 -410 {lab=latch_n}
+N 940 -410 940 -370 {lab=latch_n}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -370 0 0 {name=M9 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -146,10 +146,10 @@ C {lab_pin.sym} 1440 -370 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 1480 -370 0 1 {name=l14 lab=strobe}
 N 560 -400 560 -500 {lab=vdd}
 N 1440 -400 1440 -500 {lab=vdd}
-N 560 -340 900 -340 {lab=p}
-N 900 -340 900 -300 {lab=p}
-N 1440 -340 1100 -340 {lab=q}
-N 1100 -340 1100 -300 {lab=q}
+N 560 -340 900 -340 {lab=integration_p}
+N 900 -340 900 -300 {lab=integration_p}
+N 1440 -340 1100 -340 {lab=integration_n}
+N 1100 -340 1100 -300 {lab=integration_n}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -270 0 0 {name=M1 W=16 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -175,12 +175,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1000 -180 0 1 {name=l17 lab=vss}
 T {tail switch} 1040 -140 0 0 0.15 0.15 {}
 N 1000 -150 1000 300 {lab=vss}
-N 1060 -430 1600 -430 {lab=a}
-N 1100 -410 1560 -410 {lab=b}
-N 1560 -410 1560 50 {lab=b}
-N 1560 50 1700 50 {lab=b}
-T {buffers: a and b see the same load at every strobe} 1560 -620 0 0 0.25 0.25 {}
-T {the SR latch's state would load a and b unequally,
+N 1060 -430 1600 -430 {lab=latch_p}
+N 1100 -410 1560 -410 {lab=latch_n}
+N 1560 -410 1560 50 {lab=latch_n}
+N 1560 50 1700 50 {lab=latch_n}
+T {buffers: latch_p and latch_n see the same load at every strobe} 1560 -620 0 0 0.25 0.25 {}
+T {the SR latch's state would load the latch nodes unequally,
 a memory of the last decision worth several mV} 1560 -580 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1620 -470 0 0 {name=M24 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -193,11 +193,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1640 -370 0 1 {name=l19 lab=vss}
 N 1640 -340 1640 300 {lab=vss}
-N 1600 -470 1600 -430 {lab=a}
-N 1600 -430 1600 -370 {lab=a}
-N 1640 -440 1640 -430 {lab=a_inv}
-N 1640 -430 1640 -400 {lab=a_inv}
-N 1640 -430 1800 -430 {lab=a_inv}
+N 1600 -470 1600 -430 {lab=latch_p}
+N 1600 -430 1600 -370 {lab=latch_p}
+N 1640 -440 1640 -430 {lab=latch_p_b}
+N 1640 -430 1640 -400 {lab=latch_p_b}
+N 1640 -430 1800 -430 {lab=latch_p_b}
 C {sky130_fd_pr/pfet_01v8.sym} 1720 0 0 0 {name=M26 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -210,11 +210,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1740 100 0 1 {name=l21 lab=vss}
 N 1740 -30 1740 -500 {lab=vdd}
 N 1740 130 1740 300 {lab=vss}
-N 1700 0 1700 50 {lab=b}
-N 1700 50 1700 100 {lab=b}
-N 1740 30 1740 50 {lab=b_inv}
-N 1740 50 1740 70 {lab=b_inv}
-N 1740 50 1900 50 {lab=b_inv}
+N 1700 0 1700 50 {lab=latch_n}
+N 1700 50 1700 100 {lab=latch_n}
+N 1740 30 1740 50 {lab=latch_n_b}
+N 1740 50 1740 70 {lab=latch_n_b}
+N 1740 50 1900 50 {lab=latch_n_b}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 -470 0 0 {name=M28 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -226,8 +226,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1840 -370 0 1 {name=l23 lab=vss}
 N 1840 -340 1840 300 {lab=vss}
-N 1800 -470 1800 -430 {lab=a_inv}
-N 1800 -430 1800 -370 {lab=a_inv}
+N 1800 -470 1800 -430 {lab=latch_p_b}
+N 1800 -430 1800 -370 {lab=latch_p_b}
 N 1840 -440 1840 -430 {lab=set_n}
 N 1840 -430 1840 -400 {lab=set_n}
 N 1840 -430 2100 -430 {lab=set_n}
@@ -243,8 +243,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1940 100 0 1 {name=l25 lab=vss}
 N 1940 -30 1940 -500 {lab=vdd}
 N 1940 130 1940 300 {lab=vss}
-N 1900 0 1900 50 {lab=b_inv}
-N 1900 50 1900 100 {lab=b_inv}
+N 1900 0 1900 50 {lab=latch_n_b}
+N 1900 50 1900 100 {lab=latch_n_b}
 N 1940 30 1940 50 {lab=reset_n}
 N 1940 50 1940 70 {lab=reset_n}
 N 1940 50 2500 50 {lab=reset_n}
@@ -318,3 +318,15 @@ N 2620 -270 2380 -270 {lab=out_n}
 N 2380 -270 2180 -270 {lab=out_n}
 N 2380 -270 2380 -470 {lab=out_n}
 N 2380 -470 2340 -470 {lab=out_n}
+C {lab_wire.sym} 290 -300 0 0 {name=lw1 lab=clk_b}
+C {lab_wire.sym} 1540 -430 0 0 {name=lw2 lab=latch_p}
+C {lab_wire.sym} 1650 50 0 0 {name=lw3 lab=latch_n}
+C {lab_wire.sym} 760 -340 0 0 {name=lw4 lab=integration_p}
+C {lab_wire.sym} 1300 -340 0 0 {name=lw5 lab=integration_n}
+C {lab_wire.sym} 960 -210 0 0 {name=lw6 lab=tail}
+C {lab_wire.sym} 1780 -430 0 0 {name=lw7 lab=latch_p_b}
+C {lab_wire.sym} 1880 50 0 0 {name=lw8 lab=latch_n_b}
+C {lab_wire.sym} 2060 -430 0 0 {name=lw9 lab=set_n}
+C {lab_wire.sym} 2460 50 0 0 {name=lw10 lab=reset_n}
+C {lab_wire.sym} 2140 -320 0 1 {name=lw11 lab=stack_p}
+C {lab_wire.sym} 2540 150 0 1 {name=lw12 lab=stack_n}

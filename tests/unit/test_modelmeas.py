@@ -5,6 +5,7 @@ import os
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 import numpy as np
 
@@ -123,6 +124,29 @@ class TestDac(unittest.TestCase):
         print("DAC whose IF output rises with the code")
         with self.assertRaises(MeasureError):
             modelmeas.dac_steps(np.arange(64) * 5e-3)
+
+
+class TestComparatorNoise(unittest.TestCase):
+
+    def measure(self, density):
+        trip = {"offset_mv": 1.5, "delay_ns": 0.5}
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "model_comparator_noise.dat"), "w") as handle:
+                handle.write(" frequency inoise_spectrum onoise_spectrum\n")
+                handle.write(f" 1.0e+08 {density:.6e} {3 * density:.6e}\n")
+            with mock.patch.object(modelmeas, "comparator", return_value=trip):
+                return modelmeas.comparator_parameters(folder)
+
+    def test_density_over_decision_bandwidth(self):
+        print("comparator noise density over 1 / (2 x 0.5 ns)")
+        figures = self.measure(1e-8)
+        self.assertAlmostEqual(figures["comparator_offset"], 1.5e-3, places=12)
+        self.assertAlmostEqual(figures["comparator_noise"], 1e-8 * math.sqrt(1e9), places=12)
+
+    def test_zero_noise_fails(self):
+        print("comparator noise of zero, as from hold resistors on a missing node")
+        with self.assertRaises(MeasureError):
+            self.measure(0.0)
 
 
 class TestParameterFile(unittest.TestCase):

@@ -100,7 +100,7 @@ The project adds rows of its own, which CI holds in the same way.
 | Bias start-up against the 1 us wait before CAL_EN (startup_wait) | at most 1 us | 0.221 us | 0.379 us (ss_cold) |
 | Offset after calibration with a -65 dBm tone during the search (offset_tone) | at most 30 mV | 2.81 mV | typical only |
 | Comparator offset sigma (comparator_sigma) | at most 4 mV | 3.04 mV (26 samples) | typical only |
-| Largest residual over 10,000 drawn offsets on the model (convergence) | at most 30 mV | 19.6 mV | 23.6 mV (ss_cold) |
+| Largest residual over 10,000 drawn offsets on the model (convergence) | at most 30 mV | 21.6 mV | 21.6 mV (tt) |
 | The same with a -65 dBm tone of random phase (convergence_tone) | at most 30 mV | 23.9 mV | 23.9 mV (tt) |
 | Least and largest DAC step over 64 codes (dac_steps_low, dac_steps_high) | 0.5 to 1.5 of the mean | 0.998, 1.001 | 0.994 (ff_cold), 1.007 (ss_cold) |
 

@@ -246,6 +246,13 @@ read from the two runs' records with scripts/ifmeas.py).
 
 ## Real-number model
 
+**The model's comparator noise read zero after the comparator was redrawn.** benches/model_comparator.sp
+held and probed the input pair's drains by their old names (xdut.p, xdut.q), which the redrawn
+schematic netlisted as net4 and net5, so the hold resistors sat on two new floating nodes and .noise
+measured nothing. The nets now carry wire labels (integration_p, integration_n), the bench uses them,
+and scripts/modelmeas.py fails on a zero noise density. With the noise in, the model bench at tt read
+0.24 to 0.35 mV of comparator noise over the corners and a largest residual of 21.6 mV.
+
 **An aborted .noise left the previous analysis's data in the output.** ngspice wrote the last plot
 again after "Noise input source has no AC value", so a noise figure could be read from an AC run.
 scripts/modelmeas.py treats "aborted", "Error" and "Transient op" in any block deck's log as a failed

@@ -250,8 +250,9 @@ read from the two runs' records with scripts/ifmeas.py).
 held and probed the input pair's drains by their old names (xdut.p, xdut.q), which the redrawn
 schematic netlisted as net4 and net5, so the hold resistors sat on two new floating nodes and .noise
 measured nothing. The nets now carry wire labels (integration_p, integration_n), the bench uses them,
-and scripts/modelmeas.py fails on a zero noise density. With the noise in, the model bench at tt read
-0.24 to 0.35 mV of comparator noise over the corners and a largest residual of 21.6 mV.
+and scripts/modelmeas.py fails on a zero noise density. With the noise in, `signoff sim signoff/panif.toml model` at the four
+corners (design of commit c456ef5 with the labels) read 0.24 to 0.35 mV of comparator noise and a
+largest residual of 21.6 mV, at tt.
 
 **An aborted .noise left the previous analysis's data in the output.** ngspice wrote the last plot
 again after "Noise input source has no AC value", so a noise figure could be read from an AC run.

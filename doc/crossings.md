@@ -6,7 +6,7 @@ process ranges allow, outside the sign-off: slow and cold, fast and hot at the l
 passives set against the transistors at both temperatures. You can repeat the run with
 `make crossings`, which reads benches/crossings.toml and writes build/crossings.
 
-The table below comes from `make crossings` on commit 6972e8b, run on 22 December 2026 with the LNA,
+The table below comes from `make crossings` on commit 0f2b86d, run on 22 December 2026 with the LNA,
 LO buffer and mixer as folded extractions of their layouts and the other cells as schematics. Each
 block bench holds its own cell alone, extracted. The whole circuit (frontend) was run only at the
 two crossings with the smallest and the largest resistor drops.
@@ -30,7 +30,7 @@ two crossings with the smallest and the largest resistor drops.
 | Comparator decision time (ns) | at most 20 | 0.79 | 0.53 | 0.79 | 0.73 | 0.39 | 0.53 |
 | Conversion gain, whole circuit (dB) | at least 30 | 37.9 | 33.0 | | | | |
 | LNA gain into the mixer (dB) | at least 14 | 17.6 | 16.1 | 16.6 | 16.2 | 18.2 | 17.0 |
-| LO swing at the switch gates (mV) | at least 1000 | 1774 | 1234 | 1409 | 1348 | 1717 | 1538 |
+| LO swing at the switch gates (mV) | at least 1000 | 1773 | 1234 | 1409 | 1348 | 1716 | 1538 |
 | Mixer conversion gain (dB) | at least 9 | 15.5 | 9.5 | 13.0 | 11.5 | 15.3 | 11.6 |
 
 Every figure meets its limit. Two crossings failed in earlier runs and were mended:
@@ -40,6 +40,9 @@ Every figure meets its limit. Two crossings failed in earlier runs and were mend
 - That change lowered the IF amplifier's input common mode, and at ss_lowrc_hot its split tails were
   left with 42 mV of Vds - Vdsat. The tails and their reference were widened by half at the same
   ratio, which gave 83 mV, and 80 mV once the loads were redrawn larger for their mismatch.
+
+A narrower mixer transconductor, tried for the IIP3 stretch row, gave 6.7 dB of mixer gain and
+30.08 dB for the whole circuit at ff_hot_low and was put back (design notes, Chain linearity).
 
 The fast, hot, low-supply crossing is also a row of the sign-off (headroom_hot_low), because it sets
 the largest resistor drops.

@@ -1,6 +1,6 @@
 DAC transfer over all 64 codes, settling and headroom
 
-.param vcm=1.1 ibias_ua=20 hold=125n edge=100p rload=1.3k
+.param vcm=1.1 ibias_ua=20 hold=125n edge=100p rload=1.3k clock=31.25n
 .param vtop={vcm+rload*64u}
 
 * supply, bias current and a binary count of the code, one hold a code
@@ -51,6 +51,10 @@ cloadn out_n 0 1p
 .save @m.xdut.xm57.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm57.msky130_fd_pr__nfet_01v8[vdsat]
 .csparam hold={hold}
 
+* The search strobes the comparator three clocks after it sets a code.
+.csparam strobe={3*clock}
+.csparam supply={vdd}
+
 .control
 set num_threads=1
 let stop = 64*hold
@@ -64,10 +68,34 @@ foreach device xm1 xmu0_0 xmu1_0 xmu2_0 xmu3_0 xmu4_0 xmu5_0 xm06 xm16 xm26 xm36
   set columns = ( $columns gap_{$device} )
 end
 set numdgt=12
-print hold > dac_parameters.txt
+print hold strobe > dac_parameters.txt
 set wr_singlescale
 set wr_vecnames
 wrdata dac_step.dat $columns
+
+* Write the settled sink at every code, from the operating point
+* Clear the plots before each op, so a failed op prints nothing rather than the last code's value.
+echo "* code, differential sink in amperes" > dac_levels.txt
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  let value = $code
+  let level5 = supply * (floor(value/32) - 2*floor(value/64))
+  let level4 = supply * (floor(value/16) - 2*floor(value/32))
+  let level3 = supply * (floor(value/8) - 2*floor(value/16))
+  let level2 = supply * (floor(value/4) - 2*floor(value/8))
+  let level1 = supply * (floor(value/2) - 2*floor(value/4))
+  let level0 = supply * (value - 2*floor(value/2))
+  alter vcode5 dc = $&level5
+  alter vcode4 dc = $&level4
+  alter vcode3 dc = $&level3
+  alter vcode2 dc = $&level2
+  alter vcode1 dc = $&level1
+  alter vcode0 dc = $&level0
+  destroy all
+  op
+  let sink = -i(vtopp) + i(vtopn)
+  echo -n "$code " >> dac_levels.txt
+  print sink >> dac_levels.txt
+end
 .endc
 
 .end

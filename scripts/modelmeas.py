@@ -13,7 +13,7 @@ import zlib
 import numpy as np
 
 from ifmeas import amplitude
-from opmeas import comparator, load_settings, number
+from opmeas import comparator, load_levels, load_settings, number
 from wrdata import MeasureError, load, read_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -191,29 +191,6 @@ def mixer_parameters(folder):
             "noise_bandwidth": (total / density) ** 2, "mixer_pole_hz": float(corner)}
 
 
-def load_codes(path):
-    """Read '<code> output = <volts>' lines, every code exactly once."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no data file {path}")
-    levels = {}
-    with open(path) as handle:
-        for line_number, line in enumerate(handle, 1):
-            line = line.strip()
-            if not line or line.startswith("*"):
-                continue
-            where = f"{path}:{line_number}"
-            match = re.match(r"^(\d+)\s+output\s*=\s*(\S+)$", line)
-            if not match:
-                raise MeasureError(f"{where}: unreadable line '{line}'")
-            code = int(match.group(1))
-            if code in levels or code >= DAC_CODES:
-                raise MeasureError(f"{where}: code {code} repeated or out of range")
-            levels[code] = number(match.group(2), where)
-    if len(levels) != DAC_CODES:
-        raise MeasureError(f"{path}: {len(levels)} codes, not {DAC_CODES}")
-    return np.array([levels[code] for code in range(DAC_CODES)])
-
-
 def odd_fit(inputs, outputs):
     """a1 and a3 of the odd part of a DC transfer, fitted with a fifth-order term."""
     inputs = np.asarray(inputs, dtype=float)
@@ -245,7 +222,7 @@ def if_parameters(folder):
     if not total > mixer:
         raise MeasureError(f"IF input noise {total:.4g} does not exceed the mixer's output noise {mixer:.4g}")
 
-    levels = load_codes(os.path.join(folder, "model_if_codes.txt"))
+    levels = load_levels(os.path.join(folder, "model_if_codes.txt"), "output")
     parameters = {"if_a1": a1, "if_a3": a3, "if_noise": math.sqrt(total ** 2 - mixer ** 2),
                   "if_offset": levels[MID_CODE]}
     for code in range(DAC_CODES):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Start-up, headroom and comparator measurements"""
+"""Start-up, headroom, comparator and DAC measurements"""
 
 import argparse
 import math
@@ -32,10 +32,11 @@ MODEL = "msky130_fd_pr__nfet_01v8"
 QUANTITIES = ("vds", "vdsat")
 
 # Comparator: settings that the deck prints beside its record
-# DAC transfer record: one hold a code from 0 to 63, levels read over the last tenth of each hold
+# DAC: a code count with one hold a code, and the settled level of every code from an operating point
+# The headroom is read over the last tenth of the hold at the two code ends.
 DAC_CODES = 64
+DAC_MID_CODE = 32
 DAC_LEVEL = (0.9, 1e-9)
-DAC_SETTLE_CODE = 32
 DAC_SETTLE_BAND = 0.77e-6
 DAC_LOW_DEVICES = ("xm1", "xmu0_0", "xmu1_0", "xmu2_0", "xmu3_0", "xmu4_0", "xmu5_0",
                    "xm07", "xm17", "xm27", "xm37", "xm47", "xm57")
@@ -225,48 +226,90 @@ def headroom(path, lo_path):
     return figures, where
 
 
-def dac(path, settings_path):
-    """Levels, steps, carry settling and headroom of the DAC's code count."""
-    hold = load_settings(settings_path, ["hold"])["hold"]
-    if not hold > 0:
-        raise MeasureError(f"{settings_path}: the hold must be positive")
+def load_levels(path, name, count=DAC_CODES):
+    """Read '<code> NAME = <value>' lines, every code exactly once."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no data file {path}")
+    levels = {}
+    with open(path) as handle:
+        for line_number, line in enumerate(handle, 1):
+            line = line.strip()
+            if not line or line.startswith("*"):
+                continue
+            where = f"{path}:{line_number}"
+            match = re.match(rf"^(\d+)\s+{re.escape(name)}\s*=\s*(\S+)$", line)
+            if not match:
+                raise MeasureError(f"{where}: unreadable line '{line}'")
+            code = int(match.group(1))
+            if code in levels or code >= count:
+                raise MeasureError(f"{where}: code {code} repeated or out of range")
+            levels[code] = number(match.group(2), where)
+    if len(levels) != count:
+        raise MeasureError(f"{path}: {len(levels)} codes, not {count}")
+    return np.array([levels[code] for code in range(count)])
+
+
+def dac(path, settings_path, levels_path):
+    """Settled steps, settling and strobe error after every code step, and headroom of the DAC's code count."""
+    settings = load_settings(settings_path, ["hold", "strobe"])
+    hold, strobe = settings["hold"], settings["strobe"]
+    if not 0 < strobe < hold:
+        raise MeasureError(f"{settings_path}: the strobe must fall inside the hold")
+
+    # Steps between the settled levels
+    levels = load_levels(levels_path, "sink")
+    steps = np.diff(levels)
+    mean_step = (levels[-1] - levels[0]) / (DAC_CODES - 1)
+    if not mean_step > 0:
+        raise MeasureError(f"{levels_path}: the sunk current does not rise from code 0 to code {DAC_CODES - 1}")
+
     devices = sorted(set(DAC_LOW_DEVICES) | set(DAC_HIGH_DEVICES))
     data = load(path, ["time", "sink", *(f"gap_{device}" for device in devices)])
     time, sink = data["time"], data["sink"]
     if time[-1] < DAC_CODES * hold * (1 - 1e-6):
         raise MeasureError(f"{path}: the record ends at {time[-1]:.4g} s, before code {DAC_CODES - 1} ends")
 
-    # Average the last tenth of each hold
-    fraction, guard = DAC_LEVEL
-    masks = [(time >= (code + fraction) * hold) & (time <= (code + 1) * hold - guard) for code in range(DAC_CODES)]
-    if any(np.count_nonzero(mask) < 2 for mask in masks):
-        raise MeasureError(f"{path}: fewer than two points at the end of a hold")
-    levels = np.array([sink[mask].mean() for mask in masks])
-    steps = np.diff(levels)
-    mean_step = (levels[-1] - levels[0]) / (DAC_CODES - 1)
-    if not mean_step > 0:
-        raise MeasureError(f"{path}: the sunk current does not rise from code 0 to code {DAC_CODES - 1}")
-
-    # Settle after the mid-scale carry, where every bit switches
-    start = DAC_SETTLE_CODE * hold
-    after = (time > start) & (time < (DAC_SETTLE_CODE + 1) * hold - guard)
-    outside = after & (np.abs(sink - levels[DAC_SETTLE_CODE]) > DAC_SETTLE_BAND)
-    settle = (time[outside].max() - start) if outside.any() else 0.0
+    # Settle to the band around each code's settled level, and the error left at the strobe
+    # A code still outside the band at the end of its hold has no settling time, so it fails.
+    guard = DAC_LEVEL[1]
+    settle = 0.0
+    error, error_code = 0.0, 1
+    for code in range(1, DAC_CODES):
+        start = code * hold
+        inside = (time > start) & (time <= start + hold - guard)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"{path}: fewer than two points in the hold of code {code}")
+        distance = np.abs(sink[inside] - levels[code])
+        if distance[-1] > DAC_SETTLE_BAND:
+            raise MeasureError(f"{path}: code {code} is still {distance[-1] * 1e6:.3g} uA from its settled level "
+                               f"at the end of its hold")
+        outside = distance > DAC_SETTLE_BAND
+        if outside.any():
+            settle = max(settle, time[inside][outside].max() - start)
+        left = float(np.interp(start + strobe, time, sink)) - levels[code]
+        if abs(left) > abs(error):
+            error, error_code = left, code
 
     # Least Vds - Vdsat at the two code ends, with the switches that conduct there
+    fraction = DAC_LEVEL[0]
     margin = math.inf
     for code, names in ((0, DAC_LOW_DEVICES), (DAC_CODES - 1, DAC_HIGH_DEVICES)):
+        window = (time >= (code + fraction) * hold) & (time <= (code + 1) * hold - guard)
+        if np.count_nonzero(window) < 2:
+            raise MeasureError(f"{path}: fewer than two points at the end of code {code}")
         for device in names:
-            margin = min(margin, float(data[f"gap_{device}"][masks[code]].min()))
+            margin = min(margin, float(data[f"gap_{device}"][window].min()))
 
-    return {"fs_ua": (levels[-1] - levels[0]) / 2 * 1e6,
-            "step_ua": mean_step * 1e6,
-            "step_lsb_ua": steps[0] * 1e6,
-            "step_mid_ua": steps[DAC_SETTLE_CODE - 1] * 1e6,
-            "step_min": float(steps.min() / mean_step),
-            "step_max": float(steps.max() / mean_step),
-            "settle_ns": settle * 1e9,
-            "margin_mv": margin * 1e3}
+    figures = {"fs_ua": (levels[-1] - levels[0]) / 2 * 1e6,
+               "step_ua": mean_step * 1e6,
+               "step_lsb_ua": steps[0] * 1e6,
+               "step_mid_ua": steps[DAC_MID_CODE - 1] * 1e6,
+               "step_min": float(steps.min() / mean_step),
+               "step_max": float(steps.max() / mean_step),
+               "settle_ns": settle * 1e9,
+               "strobe_error_ua": error * 1e6,
+               "margin_mv": margin * 1e3}
+    return figures, f"code {error_code}"
 
 
 def comparator(path, settings_path):
@@ -301,6 +344,7 @@ def main(argv=None):
     parser.add_argument("--lo", help="LO-running record of headroom (default $SIGNOFF_DIR/headroom_lo.dat)")
     parser.add_argument("--settings", help="comparator or DAC settings (default $SIGNOFF_DIR/comparator_parameters.txt "
                                            "or dac_parameters.txt)")
+    parser.add_argument("--levels", help="settled DAC levels (default $SIGNOFF_DIR/dac_levels.txt)")
     parser.add_argument("--vdd", type=float, help="supply in volts (default $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
 
@@ -311,6 +355,7 @@ def main(argv=None):
     lo_path = args.lo or os.path.join(folder, "headroom_lo.dat")
     settings_name = "dac_parameters.txt" if args.bench == "dac" else "comparator_parameters.txt"
     settings_path = args.settings or os.path.join(folder, settings_name)
+    levels_path = args.levels or os.path.join(folder, "dac_levels.txt")
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
     if args.bench == "startup" and not vdd > 0:
         print("opmeas: no supply voltage given", file=sys.stderr)
@@ -322,7 +367,8 @@ def main(argv=None):
             figures, where = headroom(path, lo_path)
             print(f"least margin at {where}")
         elif args.bench == "dac":
-            figures = dac(path, settings_path)
+            figures, where = dac(path, settings_path, levels_path)
+            print(f"largest strobe error at {where}")
         else:
             figures = comparator(path, settings_path)
     except MeasureError as error:

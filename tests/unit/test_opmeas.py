@@ -112,15 +112,22 @@ def lo_record(mixer=0.3, tail=0.3, dip=None, stop=4.1e-9, drop=None):
     return columns, drop
 
 
-def dac_record(step=4e-6, hold=125e-9, steps=None, tau=1e-9, stop=None, gaps=None, dips=()):
-    """A code count as the deck writes it: each level settles exponentially after its code edge."""
-    levels = np.arange(64) * step if steps is None else np.concatenate([[0.0], np.cumsum(steps)])
+def dac_levels(step=4e-6, steps=None):
+    """Settled level of every code, as the deck's operating points give it."""
+    return np.arange(64) * step if steps is None else np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def dac_record(step=4e-6, hold=125e-9, steps=None, tau=1e-9, stop=None, dips=(), sag=0.0, slow=60e-9):
+    """A code count as the deck writes it: each level settles exponentially after its code edge.
+
+    sag scales every level down by that fraction at the edge, recovering with the slow time constant."""
+    levels = dac_levels(step, steps)
     stop = 64 * hold if stop is None else stop
     time = np.arange(0, stop + 1e-13, 0.25e-9)
     code = np.minimum((time // hold).astype(int), 63)
     since = time - code * hold
     previous = levels[np.maximum(code - 1, 0)]
-    sink = levels[code] + (previous - levels[code]) * np.exp(-since / tau)
+    sink = levels[code] * (1 - sag * np.exp(-since / slow)) + (previous - levels[code]) * np.exp(-since / tau)
     columns = {"time": time, "sink": sink}
     devices = sorted(set(opmeas.DAC_LOW_DEVICES) | set(opmeas.DAC_HIGH_DEVICES))
     for device in devices:
@@ -129,6 +136,23 @@ def dac_record(step=4e-6, hold=125e-9, steps=None, tau=1e-9, stop=None, gaps=Non
         inside = code == at_code
         columns[f"gap_{device}"] = np.where(inside, level, columns[f"gap_{device}"])
     return columns
+
+
+def write_levels(path, levels, name="sink", drop=None, repeat=None, garble=None):
+    """Settled levels as the deck prints them, one '<code> sink = <value>' line a code."""
+    lines = ["* code, differential sink in amperes"]
+    for code, value in enumerate(levels):
+        if code == drop:
+            continue
+        text = f"{value:.12e}"
+        if code == garble:
+            text = text.replace("e", "x", 1)
+        lines.append(f"{code} {name} = {text}")
+        if code == repeat:
+            lines.append(lines[-1])
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
 
 
 def comparator_record(offset, delay=0.54e-9, step=100e-12, rise=400e-12):
@@ -537,19 +561,29 @@ class Dac(unittest.TestCase):
         self.folder = tempfile.mkdtemp(prefix="opmeas")
         self.data = os.path.join(self.folder, "dac_step.dat")
         self.settings = os.path.join(self.folder, "dac_parameters.txt")
+        self.levels = os.path.join(self.folder, "dac_levels.txt")
         self.write_settings()
 
-    def write_settings(self, text="hold = 1.250000000000e-07\n"):
+    def write_settings(self, text="hold = 1.250000000000e-07\nstrobe = 9.375000000000e-08\n"):
         with open(self.settings, "w") as handle:
             handle.write(text)
 
-    def measure(self, columns=None, garble=None, drop=None):
-        write_table(self.data, columns or dac_record(), garble=garble, drop=drop)
-        return opmeas.dac(self.data, self.settings)
+    def write(self, levels=None, garble=None, drop=None, **record):
+        write_table(self.data, dac_record(**record), garble=garble, drop=drop)
+        if levels is None:
+            levels = dac_levels(record.get("step", 4e-6), record.get("steps"))
+        write_levels(self.levels, levels)
 
-    def assertFails(self, columns=None, garble=None, drop=None):
-        write_table(self.data, columns or dac_record(), garble=garble, drop=drop)
-        self.assertEqual(run_main(["dac", "--data", self.data, "--settings", self.settings])[0], 1)
+    def measure(self, **arguments):
+        self.write(**arguments)
+        return opmeas.dac(self.data, self.settings, self.levels)[0]
+
+    def run_command(self):
+        return run_main(["dac", "--data", self.data, "--settings", self.settings, "--levels", self.levels])
+
+    def assertFails(self, **arguments):
+        self.write(**arguments)
+        self.assertEqual(self.run_command()[0], 1)
 
     def test_even_steps(self):
         print("64 codes of 4 uA: full scale 126 uA, every step 1.0 of the mean")
@@ -559,10 +593,11 @@ class Dac(unittest.TestCase):
         self.assertAlmostEqual(figures["step_lsb_ua"], 4.0, delta=1e-4)
         self.assertAlmostEqual(figures["step_min"], 1.0, delta=1e-4)
         self.assertAlmostEqual(figures["step_max"], 1.0, delta=1e-4)
+        self.assertAlmostEqual(figures["strobe_error_ua"], 0.0, delta=1e-4)
 
     def test_factor_of_two(self):
         print("8 uA steps read 8 uA and a 252 uA full scale")
-        figures = self.measure(dac_record(step=8e-6))
+        figures = self.measure(step=8e-6)
         self.assertAlmostEqual(figures["step_ua"], 8.0, delta=1e-4)
         self.assertAlmostEqual(figures["fs_ua"], 252.0, delta=1e-3)
 
@@ -570,7 +605,7 @@ class Dac(unittest.TestCase):
         print("an MSB of 31 units leaves codes 31 and 32 equal: least step 0")
         steps = np.full(63, 4e-6)
         steps[31] = 0.0
-        figures = self.measure(dac_record(steps=steps))
+        figures = self.measure(steps=steps)
         self.assertAlmostEqual(figures["step_mid_ua"], 0.0, delta=1e-4)
         self.assertAlmostEqual(figures["step_min"], 0.0, delta=1e-4)
 
@@ -578,40 +613,69 @@ class Dac(unittest.TestCase):
         print("one step of 8 uA among 4 uA steps reads 8/(256/63) of the mean")
         steps = np.full(63, 4e-6)
         steps[10] = 8e-6
-        figures = self.measure(dac_record(steps=steps))
+        figures = self.measure(steps=steps)
         self.assertAlmostEqual(figures["step_max"], 8.0 / (256.0 / 63), delta=1e-4)
         self.assertAlmostEqual(figures["step_min"], 4.0 / (256.0 / 63), delta=1e-4)
 
+    def test_steps_from_settled_levels(self):
+        print("a 2% sag that recovers in 60 ns leaves the settled steps at 1.0 of the mean")
+        figures = self.measure(sag=0.02)
+        self.assertAlmostEqual(figures["step_min"], 1.0, delta=1e-4)
+        self.assertAlmostEqual(figures["step_max"], 1.0, delta=1e-4)
+
     def test_settling(self):
-        print("a 4 uA carry with a 2 ns time constant settles to 0.77 uA in 3.3 ns")
-        figures = self.measure(dac_record(tau=2e-9))
+        print("a 4 uA step with a 2 ns time constant settles to 0.77 uA in 3.3 ns")
+        figures = self.measure(tau=2e-9)
         self.assertAlmostEqual(figures["settle_ns"], 2 * math.log(4 / 0.77), delta=0.26)
 
     def test_settling_doubles(self):
         print("twice the time constant, twice the settling time")
-        short = self.measure(dac_record(tau=2e-9))["settle_ns"]
-        long = self.measure(dac_record(tau=4e-9))["settle_ns"]
+        short = self.measure(tau=2e-9)["settle_ns"]
+        long = self.measure(tau=4e-9)["settle_ns"]
         self.assertAlmostEqual(long / short, 2.0, delta=0.15)
+
+    def test_slow_sag(self):
+        print("a 2% sag with 60 ns recovery: code 63 settles in 112.7 ns and is 1.056 uA low at the strobe")
+        self.write(sag=0.02)
+        figures, where = opmeas.dac(self.data, self.settings, self.levels)
+        self.assertAlmostEqual(figures["settle_ns"], 60 * math.log(252 * 0.02 / 0.77), delta=0.3)
+        self.assertAlmostEqual(figures["strobe_error_ua"], -252 * 0.02 * math.exp(-93.75 / 60), delta=0.005)
+        self.assertEqual(where, "code 63")
+
+    def test_sag_upward(self):
+        print("a 2% overshoot reads a positive strobe error")
+        figures = self.measure(sag=-0.02)
+        self.assertAlmostEqual(figures["strobe_error_ua"], 252 * 0.02 * math.exp(-93.75 / 60), delta=0.005)
+
+    def test_strobe_setting(self):
+        print("a strobe two clocks after the edge reads the sag at 62.5 ns")
+        self.write_settings("hold = 1.250000000000e-07\nstrobe = 6.250000000000e-08\n")
+        figures = self.measure(sag=0.02)
+        self.assertAlmostEqual(figures["strobe_error_ua"], -252 * 0.02 * math.exp(-62.5 / 60), delta=0.005)
+
+    def test_unsettled_fails(self):
+        print("a 5% sag that leaves codes outside the band at the end of their hold fails")
+        self.assertFails(sag=0.05)
 
     def test_margin_both_ends(self):
         print("a 40 mV unit at code 0 and a 70 mV switch at code 63, then the other way round")
-        figures = self.measure(dac_record(dips=[("xmu3_0", 0, 0.04), ("xm46", 63, 0.07)]))
+        figures = self.measure(dips=[("xmu3_0", 0, 0.04), ("xm46", 63, 0.07)])
         self.assertAlmostEqual(figures["margin_mv"], 40.0, delta=1e-6)
-        figures = self.measure(dac_record(dips=[("xmu3_0", 0, 0.07), ("xm46", 63, 0.04)]))
+        figures = self.measure(dips=[("xmu3_0", 0, 0.07), ("xm46", 63, 0.04)])
         self.assertAlmostEqual(figures["margin_mv"], 40.0, delta=1e-6)
 
     def test_off_switch_ignored(self):
         print("a switch that is off at code 0 does not count there")
-        figures = self.measure(dac_record(dips=[("xm46", 0, -0.2)]))
+        figures = self.measure(dips=[("xm46", 0, -0.2)])
         self.assertAlmostEqual(figures["margin_mv"], 300.0, delta=1e-6)
 
     def test_reversed_dac_fails(self):
         print("a current that falls with the code fails")
-        self.assertFails(dac_record(step=-4e-6))
+        self.assertFails(step=-4e-6)
 
     def test_short_record_fails(self):
         print("a record that ends inside code 63 fails")
-        self.assertFails(dac_record(stop=63.5 * 125e-9))
+        self.assertFails(stop=63.5 * 125e-9)
 
     def test_missing_column_fails(self):
         print("a record without a switch's margin fails")
@@ -626,14 +690,80 @@ class Dac(unittest.TestCase):
         os.remove(self.settings)
         self.assertFails()
 
+    def test_missing_strobe_fails(self):
+        print("settings without the strobe fail")
+        self.write_settings("hold = 1.250000000000e-07\n")
+        self.assertFails()
+
+    def test_strobe_outside_hold_fails(self):
+        print("a strobe after the end of the hold fails")
+        self.write_settings("hold = 1.250000000000e-07\nstrobe = 1.300000000000e-07\n")
+        self.assertFails()
+
+    def test_missing_levels_fails(self):
+        print("a missing file of settled levels fails")
+        self.write()
+        os.remove(self.levels)
+        self.assertEqual(self.run_command()[0], 1)
+
+    def test_dropped_level_fails(self):
+        print("settled levels without code 40 fail")
+        self.write()
+        write_levels(self.levels, dac_levels(), drop=40)
+        self.assertEqual(self.run_command()[0], 1)
+
+    def test_repeated_level_fails(self):
+        print("a code printed twice fails")
+        self.write()
+        write_levels(self.levels, dac_levels(), repeat=12)
+        self.assertEqual(self.run_command()[0], 1)
+
+    def test_garbled_level_fails(self):
+        print("an unreadable settled level fails")
+        self.write()
+        write_levels(self.levels, dac_levels(), garble=20)
+        self.assertEqual(self.run_command()[0], 1)
+
+    def test_levels_of_other_circuit_fail(self):
+        print("settled levels 10% above the record fail")
+        self.assertFails(levels=dac_levels() * 1.1)
+
     def test_command_line(self):
-        print("the post command prints the eight figures in order")
-        write_table(self.data, dac_record())
+        print("the post command prints where the strobe error is largest, then the nine figures in order")
+        self.write(sag=0.02)
         code, output = run_main(["dac"], {"SIGNOFF_DIR": self.folder})
         self.assertEqual(code, 0)
+        self.assertIn("largest strobe error at code 63", output)
         names = [line.split(" = ")[0] for line in output.splitlines() if " = " in line]
         self.assertEqual(names, ["fs_ua", "step_ua", "step_lsb_ua", "step_mid_ua", "step_min", "step_max",
-                                 "settle_ns", "margin_mv"])
+                                 "settle_ns", "strobe_error_ua", "margin_mv"])
+
+
+class Levels(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="opmeas")
+        self.path = os.path.join(self.folder, "levels.txt")
+
+    def test_reads_named_levels(self):
+        print("64 'output' lines read back in code order, -5 mV a code")
+        write_levels(self.path, -5e-3 * np.arange(64), name="output")
+        levels = opmeas.load_levels(self.path, "output")
+        self.assertEqual(len(levels), 64)
+        self.assertAlmostEqual(levels[63] - levels[0], -0.315, delta=1e-9)
+
+    def test_other_name_fails(self):
+        print("'sink' lines read as 'output' fail")
+        write_levels(self.path, -5e-3 * np.arange(64), name="sink")
+        with self.assertRaises(opmeas.MeasureError):
+            opmeas.load_levels(self.path, "output")
+
+    def test_code_out_of_range_fails(self):
+        print("a code beyond 63 fails")
+        write_levels(self.path, np.arange(64) * 1e-6)
+        with open(self.path, "a") as handle:
+            handle.write("64 sink = 1.0e-06\n")
+        with self.assertRaises(opmeas.MeasureError):
+            opmeas.load_levels(self.path, "sink")
 
 
 if __name__ == "__main__":

@@ -262,7 +262,36 @@ run.
 **A two-tone fit with 10 dB of backoff read the intercept 0.6 dB high.** Its own unit test showed
 the bias. The fit now uses only levels at least 25 dB below the intercept.
 
-**The DAC's transient bench and the model disagree on the least step.** benches/dac_step.sp reads
-0.91 of the mean step at tt from the last tenth of each 125 ns hold, the model bench 0.998 from the
-operating point at each code. The operating point is what the search settles to, so the model's
-rows use it. The cause of the transient's lower figure was not looked into.
+**The DAC's transient bench read a least step of 0.91 because the DAC had not settled within its
+125 ns hold.** The switch drivers' inverters run from the DAC's `ibias` node, so each code step takes
+their gate charge from the reference branch. That node drops by 20 to 40 mV, the mirror gate follows
+by up to 6 mV, and every unit current sags by up to 4% and recovers with a time constant of about
+57 ns. The error scales with the output, so it was largest after the carries into codes 48 and 16
+and could not be seen at mid-scale, where the bench used to read its 3.7 ns settling time. Copies of
+the bench run by hand at tt showed the cause. A 477 ns hold read 0.998 over the last tenth, as the
+operating points do, and so did the 125 ns hold with the driver inverters fed from a separate stiff
+rail at the same voltage. A 10 ps time step, 1 ns code edges, a 1 ohm code source and the IF
+amplifier with the bias cell in place of the 1.3 kohm loads each moved the figure by 0.001 or less.
+Holds of 375 and 500 ns stopped with 'timestep too small' at a code edge, so that run used 2^-21 s.
+
+The bench now takes its steps from an operating point at every code, and measures against those
+levels the settling after each code step and the error left at the comparator's strobe, three clocks
+after the step. `signoff sim signoff/panif.toml dac_step --corner tt`, at commit 9c8c8d0 with the
+changes that add this note, reads a least step of 0.998, 80.8 ns to settle within 0.77 uA (1 mV at
+the IF) and 0.61 uA (0.80 mV) left at the strobe after the carry into code 48. ss_hot is the worst
+corner at 88 ns and 0.72 uA. The search sees the same sag. A copy of the model bench's circuit (bias
+cell, mixer and IF amplifier, LO idle) driven through all 32 search paths at tt was 1.57 mV from the
+settled IF output two clocks after a step and 0.92 mV at the strobe, both on the first step from
+code 32 to 16, which misses the 1 mV within two clocks that the IF output needs. Four times the
+capacitance on `ibias` only raised the least step at the strobe from 0.86 to 0.90 and left the end of
+the hold less settled, and four times on the mirror gate lowered it to 0.84, because the charge still
+comes out of the reference current.
+
+The driver inverters now run from `drive`, the top of a replica of the reference stack (R2, M8, M9
+repeat R1, M2, M1) with its own 30 x 30 um MIM capacitor. Its 20 uA comes from a copy of M1 (M7)
+through a PMOS mirror (M5, M6), so the replica takes its current from the unit gate's level without
+loading it, and the drivers' gate charge never reaches `ibias`. It costs 40 uA (72 uW). With it,
+`signoff sim signoff/panif.toml dac_step` at each corner (this change, 22 December 2026) read 3.4 to
+5.4 ns to settle within 0.77 uA and at most 0.009 uA left at the strobe, with the least step 0.995 to
+0.999. The mirror's output keeps 74 mV past Vdsat at ss_hot (1.62 V) and 149 mV at ss_cold, read from
+an operating point of the same bench. The row dac_settle now holds the settling within two clocks.

@@ -8,7 +8,9 @@ passives set against the transistors at both temperatures. You can repeat the ru
 
 The table below comes from `make crossings` on commit 0f2b86d, run on 22 December 2026 with the LNA,
 LO buffer and mixer as folded extractions of their layouts and the other cells as schematics. Each
-block bench holds its own cell alone, extracted. The whole circuit (frontend) was run only at the
+block bench holds its own cell alone, extracted. The headroom row was run again on commit d168ded, after the DAC's
+drivers moved to a supply of their own, with `signoff sim benches/crossings.toml headroom`, and its
+line holds that run. The whole circuit (frontend) was run only at the
 two crossings with the smallest and the largest resistor drops.
 
 | Crossing | Process | Supply | Temperature | R and C |
@@ -26,7 +28,7 @@ two crossings with the smallest and the largest resistor drops.
 | S11, 2.40 to 2.48 GHz (dB) | at most -8 | -11.36 | -12.31 | -12.64 | -12.96 | -12.13 | -11.02 |
 | Least mu, 0.1 to 30 GHz | at least 1 | 1.0025 | 1.0038 | 1.0045 | 1.0044 | 1.0020 | 1.0021 |
 | Bias start-up (us) | at most 1.0 | 0.379 | 0.177 | 0.336 | 0.236 | 0.204 | 0.233 |
-| Least Vds - Vdsat (mV) | at least 50 | 108 | 159 | 98 | 80 | 132 | 178 |
+| Least Vds - Vdsat (mV) | at least 50 | 102.6 | 135.5 | 86.5 | 79.6 | 137.6 | 166.6 |
 | Comparator decision time (ns) | at most 20 | 0.79 | 0.53 | 0.79 | 0.73 | 0.39 | 0.53 |
 | Conversion gain, whole circuit (dB) | at least 30 | 37.9 | 33.0 | | | | |
 | LNA gain into the mixer (dB) | at least 14 | 17.6 | 16.1 | 16.6 | 16.2 | 18.2 | 17.0 |

@@ -137,28 +137,32 @@ def headroom_devices(code):
     return devices
 
 
+def data_lines(path):
+    """Yield each line that is neither blank nor a '*' comment, with its place in the file."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no data file {path}")
+    with open(path) as handle:
+        for line_number, line in enumerate(handle, 1):
+            line = line.strip()
+            if line and not line.startswith("*"):
+                yield f"{path}:{line_number}", line
+
+
 LINE = re.compile(r"^(\d+)\s+(v\((\w+)\)|@m\.(\S+)\." + MODEL + r"\[(\w+)\])\s*=\s*(\S+)$")
 
 
 def load_headroom(path):
     """Read the operating points: '<code> v(<net>) = <value>' and '<code> @m.<device>.<model>[<quantity>] = <value>'."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no data file {path}")
     values = {}
-    with open(path) as handle:
-        for line_number, line in enumerate(handle, 1):
-            line = line.strip()
-            if not line or line.startswith("*"):
-                continue
-            where = f"{path}:{line_number}"
-            match = LINE.match(line.lower())
-            if not match:
-                raise MeasureError(f"{where}: unreadable line '{line}'")
-            code, _, net, device, quantity, value = match.groups()
-            key = (int(code), net, "voltage") if net else (int(code), device, quantity)
-            if key in values:
-                raise MeasureError(f"{where}: {key[1]} {key[2]} at code {key[0]} given twice")
-            values[key] = number(value, where)
+    for where, line in data_lines(path):
+        match = LINE.match(line.lower())
+        if not match:
+            raise MeasureError(f"{where}: unreadable line '{line}'")
+        code, _, net, device, quantity, value = match.groups()
+        key = (int(code), net, "voltage") if net else (int(code), device, quantity)
+        if key in values:
+            raise MeasureError(f"{where}: {key[1]} {key[2]} at code {key[0]} given twice")
+        values[key] = number(value, where)
 
     # Every net and device at both code ends, and nothing else
     expected = set()
@@ -228,22 +232,15 @@ def headroom(path, lo_path):
 
 def load_levels(path, name, count=DAC_CODES):
     """Read '<code> NAME = <value>' lines, every code exactly once."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no data file {path}")
     levels = {}
-    with open(path) as handle:
-        for line_number, line in enumerate(handle, 1):
-            line = line.strip()
-            if not line or line.startswith("*"):
-                continue
-            where = f"{path}:{line_number}"
-            match = re.match(rf"^(\d+)\s+{re.escape(name)}\s*=\s*(\S+)$", line)
-            if not match:
-                raise MeasureError(f"{where}: unreadable line '{line}'")
-            code = int(match.group(1))
-            if code in levels or code >= count:
-                raise MeasureError(f"{where}: code {code} repeated or out of range")
-            levels[code] = number(match.group(2), where)
+    for where, line in data_lines(path):
+        match = re.match(rf"^(\d+)\s+{re.escape(name)}\s*=\s*(\S+)$", line)
+        if not match:
+            raise MeasureError(f"{where}: unreadable line '{line}'")
+        code = int(match.group(1))
+        if code in levels or code >= count:
+            raise MeasureError(f"{where}: code {code} repeated or out of range")
+        levels[code] = number(match.group(2), where)
     if len(levels) != count:
         raise MeasureError(f"{path}: {len(levels)} codes, not {count}")
     return np.array([levels[code] for code in range(count)])

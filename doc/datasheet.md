@@ -22,7 +22,7 @@ over -40 to 105 C.
 
 The gate, source and drain coils of the LNA (Lg = 6.1 nH, Ls = 0.7 nH, Ld = 2.05 nH, each with a Q
 of 10 at 2.44 GHz) are outside the drawn core. Every figure below whose text names no other run
-comes from one run of `.ci/run` (`make test`) on a clean clone of commit 6972e8b on 22 December
+comes from one run of `.ci/run` (`make test`) on a clean clone of commit 35a1877 on 22 December
 2026. The LNA, LO buffer and mixer were simulated as their extracted layouts and the IF amplifier,
 bias, comparator and DAC as schematics. Figures marked "model" come from the real-number model,
 whose parameters that same run measured on the transistors at each corner.
@@ -69,13 +69,14 @@ has them.
 | LNA noise figure at 2.44 GHz | 1.94 | 2.78 | 3.79 | dB | extracted core, .noise estimate |
 | S11, 2.40 to 2.48 GHz | | -13.1 | -11.4 | dB | extracted core |
 | Conversion gain, RF pin to IF | 37.7 | 38.0 | 38.1 | dB | extracted core |
-| IF offset after calibration, magnitude | | | 9.4 | mV | extracted core, 19 mismatch runs |
-| IF offset before calibration, ten samples at tt | -74.5 | | 22.4 | mV | extracted core |
+| IF offset after calibration, magnitude | | | 6.9 | mV | extracted core, 19 mismatch runs |
+| IF offset before calibration, ten samples at tt | -74.6 | | 22.3 | mV | extracted core |
 | Calibration time, CAL_EN edge to CAL_DONE | | 0.851 | 0.851 | us | extracted core |
-| Supply power while receiving | | 11.8 | | mW | extracted core |
+| Supply power while receiving | | 11.9 | | mW | extracted core |
 | Input third-order intercept | -20.0 | -17.5 | -17.3 | dBm | model |
 | DAC span, half range at the IF output | 123 | 159 | 191 | mV | extracted core |
-| DAC step | 3.9 | 5.0 | 6.1 | mV | extracted core |
+| DAC step | 3.9 | 5.0 | 6.0 | mV | extracted core |
+| DAC settling within 1 mV after a code step | 3.4 | 3.7 | 5.4 | ns | schematic |
 | Bias start-up from a supply ramp | 0.17 | 0.22 | 0.38 | us | schematic |
 | Comparator input offset sigma | | 3.04 | | mV | schematic, 26 samples |
 
@@ -100,8 +101,7 @@ near 20 MHz. It was measured on the extracted core at tt with the DAC at mid cod
 from eight tones of -60 dBm each, 0.25 to 10 MHz above the LO, in one 4.1 us transient. The largest
 output at a frequency without a tone was 67 dB under the weakest tone, and a product of that size
 would move a point by less than 0.01 dB. The dashed line is the specification's 30 dB limit.
-This plot was drawn from the run `signoff sim benches/datasheet.toml if_gain --corner tt` at commit
-c456ef5 with the changes that add it.
+This plot was drawn by `make datasheet` at commit 35a1877.
 
 ![Two-tone test on the model at typical](two_tone.png)
 
@@ -109,8 +109,7 @@ The input intercept is a model figure. The model applies each block's third-orde
 measured on the transistors at the same corner, to two equal tones 1 and 2.2 MHz above the LO from
 -60 to -20 dBm each, with its noise off. The lines are fitted to the levels at least 25 dB below the
 intercept, and both third-order products meet the fundamental at -17.5 dBm at tt. This plot was drawn
-from the run `signoff sim signoff/panif.toml model --corner tt` at commit c456ef5 with the changes
-that add it.
+by `make datasheet` at commit 35a1877, whose model run at tt gave the same figures as the CI run.
 
 ## Calibration
 
@@ -119,7 +118,7 @@ for two clocks, and the comparator is strobed for one. With two clocks to synchr
 to raise CAL_DONE, CAL_DONE rises 27 or 28 clocks (844 to 875 ns at 32 MHz) after the CAL_EN edge.
 The search always ends on the last code on one side of zero, so the residual can reach one full step
 plus the comparator's offset. Over 10,000 drawn offsets on the model the largest residual was
-23.6 mV (ss, 1.62 V, -40 C), and 23.9 mV with a -65 dBm tone of random phase present.
+21.6 mV (tt), and 23.9 mV with a -65 dBm tone of random phase present.
 
 ![A search at typical, then the IF tone](calibration.png)
 
@@ -130,7 +129,7 @@ search, and a -50 dBm tone 2 MHz above the LO starts after CAL_DONE.
 
 The histogram holds the model's 10,000 searches at tt from offsets drawn across the DAC's span, with
 the comparator's offset drawn at 4 mV sigma, without and with the -65 dBm tone. The largest residual
-was 19.6 mV without the tone and 23.9 mV with it, inside the 30 mV limit (dashed). This plot was drawn
+was 21.6 mV without the tone and 23.9 mV with it, inside the 30 mV limit (dashed). This plot was drawn
 from the same model run as the two-tone test.
 
 ## Layout
@@ -144,4 +143,5 @@ The LNA (146 x 89 um), the LO buffer (53 x 53 um) and the mixer are drawn in Mag
 The plots are drawn by scripts/datasheet_plots.py, and the layout pictures by scripts/layout_png.py
 (`make datasheet` and `make layout-plots`). `make datasheet` runs the benches behind the plots at
 every corner, except the gain over IF frequency, which it runs at typical only because its transient
-of the whole chain takes about 6 CPU minutes.
+of the whole chain takes about 6 CPU minutes. Every plot here was drawn by `make datasheet` at commit 35a1877 (12
+minutes on 8 cores), whose runs gave the same row figures as the CI run.

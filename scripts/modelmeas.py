@@ -348,10 +348,13 @@ def intercept_fit(table, name):
     return point, list(x), np.polyfit(x, fundamental_db, 1), np.polyfit(x, product_db, 1)
 
 
-def two_tone(levels, time, output, tones=TONES_HZ):
+def intercepts(table):
     """Intercept of each third-order product, from the levels well below it."""
-    table = two_tone_table(levels, time, output, tones)
     return {name: intercept_fit(table, name)[0] for name in ("lower", "upper")}
+
+
+def two_tone(levels, time, output, tones=TONES_HZ):
+    return intercepts(two_tone_table(levels, time, output, tones))
 
 
 def load_table(path, columns):
@@ -366,14 +369,13 @@ def load_table(path, columns):
     return data
 
 
-def read_two_tone(path):
-    data = load_table(path, ("level_dbm", "time", "if_out"))
-    return two_tone(data[:, 0], data[:, 1], data[:, 2])
-
-
 def read_two_tone_table(path):
     data = load_table(path, ("level_dbm", "time", "if_out"))
     return two_tone_table(data[:, 0], data[:, 1], data[:, 2])
+
+
+def read_two_tone(path):
+    return intercepts(read_two_tone_table(path))
 
 
 def residuals(path, runs):

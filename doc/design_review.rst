@@ -74,7 +74,8 @@ case breaks a binding row and minor where it breaks a figure or a procedure.
      - minor
      - The RF input must stay below -65 dBm during the search. This is a condition of use for the
        datasheet, not a circuit change.
-     - not run yet: a cal run at typical with a -65 dBm tone from the start
+     - the row offset_tone: a whole-circuit cal run at typical with a -65 dBm tone from the start
+       of the search
    * - R9
      - A start-up leg that stays partly on still passes the start-up row, which measures settling
        to the bias's own final value.

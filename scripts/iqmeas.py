@@ -56,8 +56,6 @@ def sidebands(time, if_i, if_q, frequency, start, span):
 
 def rejection_db(wanted, image):
     """Image rejection in dB, negative where the image is the larger sideband."""
-    if abs(wanted) == 0 and abs(image) == 0:
-        raise MeasureError("no IF tone in either channel")
     if abs(image) == 0:
         raise MeasureError("the image sideband is exactly zero, below what the record resolves")
     if abs(wanted) == 0:
@@ -80,7 +78,7 @@ def quadrature(data, start, span):
         figures[f"gain_{channel}_db"] = 20 * math.log10(abs(tones[channel]) / rf)
     figures["gain_ratio_db"] = figures["gain_i_db"] - figures["gain_q_db"]
 
-    # Q lags I by a quarter IF period for the upper sideband
+    # With LO_Q lagging LO_I, Q leads I by a quarter IF period on the upper sideband
     phase = math.degrees(cmath.phase(tones["q"] / tones["i"]))
     figures["iq_phase_deg"] = phase
     figures["phase_error_deg"] = (phase - 90 + 180) % 360 - 180

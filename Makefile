@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 
 SIM := signoff sim $(SIGNOFF_CONFIG)
 
-.PHONY: all netlists logic layouts folded layout-plots datasheet core flow model typ corners crossings mc cal twice unit sar signoff pending cpu test clean
+.PHONY: all netlists logic layouts folded layout-plots datasheet core flow model typ corners crossings mc match cal twice unit sar signoff pending cpu test clean
 
 all: netlists logic layouts folded
 
@@ -105,6 +105,14 @@ crossings: all
 # Run the offset search over the mismatch samples of the rows
 mc: all
 	$(SIM) cal -j $(JOBS) --out build/mc
+
+# Run the I/Q matching benches over mismatch samples and print their spread
+match: all
+	signoff sim benches/match.toml match_iq --samples 30 -j $(JOBS) --out build/match_iq
+	signoff sim benches/match.toml match_if --corner tt --samples 40 -j $(JOBS) --out build/match_if
+	signoff sim benches/match.toml match_off --samples 0 -j $(JOBS) --out build/match_off
+	python3 scripts/matchmeas.py report build/match_iq/spec build/match_if/spec build/match_off/spec \
+	  | tee build/match.txt
 
 # Run the start-up search from a supply ramp and from the operating point
 cal: all

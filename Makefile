@@ -111,7 +111,7 @@ match: all
 	signoff sim benches/match.toml match_iq --samples 30 -j $(JOBS) --out build/match_iq
 	signoff sim benches/match.toml match_if --corner tt --samples 40 -j $(JOBS) --out build/match_if
 	signoff sim benches/match.toml match_off --samples 0 -j $(JOBS) --out build/match_off
-	python3 scripts/matchmeas.py report build/match_iq/spec build/match_if/spec build/match_off/spec \
+	set -o pipefail; python3 scripts/matchmeas.py report build/match_iq/spec build/match_if/spec build/match_off/spec \
 	  | tee build/match.txt
 
 # Run the start-up search from a supply ramp and from the operating point

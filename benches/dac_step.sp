@@ -31,12 +31,12 @@ cloadn out_n 0 1p
 
 .save i(vtopp) i(vtopn)
 .save @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xmu0_0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmu0_0.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xmu1_0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmu1_0.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xmu2_0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmu2_0.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xmu3_0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmu3_0.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xmu4_0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmu4_0.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xmu5_0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmu5_0.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xmu0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmu0.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xmu1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmu1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xmu2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmu2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xmu3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmu3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xmu4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmu4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xmu5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmu5.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xm06.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm06.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xm16.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm16.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xm26.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm26.msky130_fd_pr__nfet_01v8[vdsat]
@@ -63,7 +63,7 @@ tran 50p $&stop
 * Write the differential current sunk from out_p less out_n, and each device's Vds - Vdsat
 let sink = -i(vtopp) + i(vtopn)
 set columns = ( sink )
-foreach device xm1 xmu0_0 xmu1_0 xmu2_0 xmu3_0 xmu4_0 xmu5_0 xm06 xm16 xm26 xm36 xm46 xm56 xm07 xm17 xm27 xm37 xm47 xm57
+foreach device xm1 xmu0 xmu1 xmu2 xmu3 xmu4 xmu5 xm06 xm16 xm26 xm36 xm46 xm56 xm07 xm17 xm27 xm37 xm47 xm57
   let gap_{$device} = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
   set columns = ( $columns gap_{$device} )
 end

@@ -39,7 +39,7 @@ set supply = $&supply
 set numdgt=12
 echo "* headroom operating points" > headroom.txt
 
-* Record the IF outputs, the signal path, the tails and the conducting DAC cells at each code end
+* Record the IF outputs, the signal path, the tails, the conducting DAC cells and the drivers' replica at each code end
 foreach code 0 63
   if $code = 0
     let level = 0
@@ -63,12 +63,21 @@ foreach code 0 63
   set devices = ( $devices xcore.xif.xm1 xcore.xif.xm2 xcore.xif.xm3 xcore.xif.xm4 xcore.xif.xm5 xcore.xif.xm6 )
   set devices = ( $devices xcore.xlo.xm1 xcore.xlo.xm2 xcore.xlo.xm3 )
   foreach bit 0 1 2 3 4 5
-    set devices = ( $devices xcore.xdac.xmu{$bit}_0 xcore.xdac.xm{$bit}{$switch} )
+    set devices = ( $devices xcore.xdac.xmu{$bit} xcore.xdac.xm{$bit}{$switch} )
   end
+  set devices = ( $devices xcore.xdac.xm7 xcore.xdac.xm8 xcore.xdac.xm9 )
   foreach device $devices
     foreach quantity vds vdsat
       echo -n "$code " >> headroom.txt
       print @m.{$device}.msky130_fd_pr__nfet_01v8[{$quantity}] >> headroom.txt
+    end
+  end
+
+  * PMOS mirror of the replica: its Vds and Vdsat print negative
+  foreach device xcore.xdac.xm5 xcore.xdac.xm6
+    foreach quantity vds vdsat
+      echo -n "$code " >> headroom.txt
+      print @m.{$device}.msky130_fd_pr__pfet_01v8[{$quantity}] >> headroom.txt
     end
   end
 end

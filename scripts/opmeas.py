@@ -29,7 +29,12 @@ LO_DEVICES = {"mixer": "xcore.xmix.xm1", "tail": "xcore.xlo.xm3"}
 LO_WINDOW = (2.05e-9, 4.1e-9)
 NETS = ("if_p", "if_n")
 MODEL = "msky130_fd_pr__nfet_01v8"
+PMOS_MODEL = "msky130_fd_pr__pfet_01v8"
 QUANTITIES = ("vds", "vdsat")
+
+# DAC switch drivers' replica: PMOS mirror, the copy of the reference and the replica stack
+REPLICA_DEVICES = ("xcore.xdac.xm5", "xcore.xdac.xm6", "xcore.xdac.xm7", "xcore.xdac.xm8", "xcore.xdac.xm9")
+PMOS_DEVICES = ("xcore.xdac.xm5", "xcore.xdac.xm6")
 
 # Comparator: settings that the deck prints beside its record
 # DAC: a code count with one hold a code, and the settled level of every code from an operating point
@@ -38,9 +43,9 @@ DAC_CODES = 64
 DAC_MID_CODE = 32
 DAC_LEVEL = (0.9, 1e-9)
 DAC_SETTLE_BAND = 0.77e-6
-DAC_LOW_DEVICES = ("xm1", "xmu0_0", "xmu1_0", "xmu2_0", "xmu3_0", "xmu4_0", "xmu5_0",
+DAC_LOW_DEVICES = ("xm1", "xmu0", "xmu1", "xmu2", "xmu3", "xmu4", "xmu5",
                    "xm07", "xm17", "xm27", "xm37", "xm47", "xm57")
-DAC_HIGH_DEVICES = ("xm1", "xmu0_0", "xmu1_0", "xmu2_0", "xmu3_0", "xmu4_0", "xmu5_0",
+DAC_HIGH_DEVICES = ("xm1", "xmu0", "xmu1", "xmu2", "xmu3", "xmu4", "xmu5",
                     "xm06", "xm16", "xm26", "xm36", "xm46", "xm56")
 
 COMPARATOR_SETTINGS = ("half", "first", "period", "span", "ramp_start", "ramp_end")
@@ -127,14 +132,28 @@ def startup(path, vdd):
 
 
 def headroom_devices(code):
-    """Signal path, tails and the DAC cells that conduct at a code end, in the deck's order."""
+    """Signal path, tails, the DAC cells that conduct at a code end and the drivers' replica, in the deck's order."""
     switch = 7 if code == 0 else 6
     devices = [f"xcore.xmix.xm{index}" for index in (1, 2, 3)]
     devices += [f"xcore.xif.xm{index}" for index in range(1, 7)]
     devices += [f"xcore.xlo.xm{index}" for index in (1, 2, 3)]
     for bit in range(6):
-        devices += [f"xcore.xdac.xmu{bit}_0", f"xcore.xdac.xm{bit}{switch}"]
+        devices += [f"xcore.xdac.xmu{bit}", f"xcore.xdac.xm{bit}{switch}"]
+    devices += list(REPLICA_DEVICES)
     return devices
+
+
+def device_model(device):
+    return PMOS_MODEL if device in PMOS_DEVICES else MODEL
+
+
+def device_margin(device, vds, vdsat):
+    """Vds - Vdsat, taken as |Vds| - |Vdsat| for a PMOS, whose two values must both be negative."""
+    if device not in PMOS_DEVICES:
+        return vds - vdsat
+    if vds > 0 or vdsat > 0:
+        raise MeasureError(f"{device} is a PMOS but reads vds {vds:.4g} V, vdsat {vdsat:.4g} V")
+    return abs(vds) - abs(vdsat)
 
 
 def data_lines(path):
@@ -148,7 +167,7 @@ def data_lines(path):
                 yield f"{path}:{line_number}", line
 
 
-LINE = re.compile(r"^(\d+)\s+(v\((\w+)\)|@m\.(\S+)\." + MODEL + r"\[(\w+)\])\s*=\s*(\S+)$")
+LINE = re.compile(r"^(\d+)\s+(v\((\w+)\)|@m\.(\S+)\.(msky130_fd_pr__[np]fet_01v8)\[(\w+)\])\s*=\s*(\S+)$")
 
 
 def load_headroom(path):
@@ -158,7 +177,9 @@ def load_headroom(path):
         match = LINE.match(line.lower())
         if not match:
             raise MeasureError(f"{where}: unreadable line '{line}'")
-        code, _, net, device, quantity, value = match.groups()
+        code, _, net, device, model, quantity, value = match.groups()
+        if device and model != device_model(device):
+            raise MeasureError(f"{where}: {device} read with {model}, not {device_model(device)}")
         key = (int(code), net, "voltage") if net else (int(code), device, quantity)
         if key in values:
             raise MeasureError(f"{where}: {key[1]} {key[2]} at code {key[0]} given twice")
@@ -211,9 +232,9 @@ def headroom(path, lo_path):
 
         # Keep the first device of the least margin
         for device in headroom_devices(code):
-            margin = values[(code, device, "vds")] - values[(code, device, "vdsat")]
-            if margin < worst:
-                worst = margin
+            gap = device_margin(device, values[(code, device, "vds")], values[(code, device, "vdsat")])
+            if gap < worst:
+                worst = gap
                 where = f"{device} at code {code}"
 
     # Take the span between the code ends: code 0 drives if_p up, code 63 down

@@ -88,13 +88,16 @@ def headroom_lines(margins=None, nets=None, drop=(), extra=(), garble=None):
         for device in list(opmeas.headroom_devices(code)) + list(extra):
             vdsat = 0.2
             vds = vdsat + margins.get((code, device), 0.3)
+            model = opmeas.MODEL
+            if device in opmeas.PMOS_DEVICES:
+                vds, vdsat, model = -vds, -vdsat, opmeas.PMOS_MODEL
             for quantity, value in (("vds", vds), ("vdsat", vdsat)):
                 if (code, device, quantity) in drop or (code, device) in drop:
                     continue
                 text = f"{value:.12e}"
                 if garble == (code, device, quantity):
                     text = text.replace("e", "x", 1)
-                lines.append(f"{code} @m.{device}.{opmeas.MODEL}[{quantity}] = {text}")
+                lines.append(f"{code} @m.{device}.{model}[{quantity}] = {text}")
     return lines
 
 
@@ -376,6 +379,59 @@ class Headroom(unittest.TestCase):
         figures, where = self.measure(margins={first: 0.15, last: 0.10})
         self.assertAlmostEqual(figures["margin_mv"], 100.0, places=6)
         self.assertEqual(where, "xcore.xdac.xm56 at code 63")
+
+    def test_pmos_mirror_sets_least(self):
+        print("the replica's PMOS mirror at -0.243 V Vds and -0.2 V Vdsat reads 43 mV")
+        figures, where = self.measure(margins={(0, "xcore.xdac.xm6"): 0.043})
+        self.assertAlmostEqual(figures["margin_mv"], 43.0, places=6)
+        self.assertEqual(where, "xcore.xdac.xm6 at code 0")
+
+    def test_pmos_both_orders(self):
+        print("PMOS mirror 60 mV and replica NMOS 80 mV, then the other way round")
+        pmos, nmos = (63, "xcore.xdac.xm5"), (63, "xcore.xdac.xm9")
+        figures, where = self.measure(margins={pmos: 0.06, nmos: 0.08})
+        self.assertAlmostEqual(figures["margin_mv"], 60.0, places=6)
+        self.assertEqual(where, "xcore.xdac.xm5 at code 63")
+        figures, where = self.measure(margins={pmos: 0.08, nmos: 0.06})
+        self.assertAlmostEqual(figures["margin_mv"], 60.0, places=6)
+        self.assertEqual(where, "xcore.xdac.xm9 at code 63")
+
+    def test_pmos_against_signal_path_both_orders(self):
+        print("PMOS mirror 70 mV against the transconductor's 90 mV, then the other way round")
+        pmos, nmos = (0, "xcore.xdac.xm6"), (0, "xcore.xmix.xm1")
+        figures, where = self.measure(margins={pmos: 0.07, nmos: 0.09})
+        self.assertAlmostEqual(figures["margin_mv"], 70.0, places=6)
+        self.assertEqual(where, "xcore.xdac.xm6 at code 0")
+        figures, where = self.measure(margins={pmos: 0.09, nmos: 0.07})
+        self.assertAlmostEqual(figures["margin_mv"], 70.0, places=6)
+        self.assertEqual(where, "xcore.xmix.xm1 at code 0")
+
+    def test_pmos_margin_in_magnitudes(self):
+        print("a PMOS at -0.5 V Vds and -0.3 V Vdsat reads 200 mV, not -200 or -800 mV")
+        self.assertAlmostEqual(opmeas.device_margin("xcore.xdac.xm6", -0.5, -0.3), 0.2, places=12)
+        self.assertAlmostEqual(opmeas.device_margin("xcore.xdac.xm9", 0.5, 0.3), 0.2, places=12)
+
+    def test_pmos_positive_value_fails(self):
+        print("a PMOS that reads a positive Vds fails")
+        lines = [line.replace("xm6.msky130_fd_pr__pfet_01v8[vds] = -", "xm6.msky130_fd_pr__pfet_01v8[vds] = ")
+                 for line in headroom_lines()]
+        with open(self.path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        write_table(self.lo_path, lo_record()[0])
+        self.assertEqual(run_main(["headroom", "--data", self.path, "--lo", self.lo_path])[0], 1)
+
+    def test_pmos_under_nfet_model_fails(self):
+        print("the PMOS mirror read through the nfet model fails")
+        lines = [line.replace("xm5.msky130_fd_pr__pfet_01v8", "xm5.msky130_fd_pr__nfet_01v8")
+                 for line in headroom_lines()]
+        with open(self.path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        write_table(self.lo_path, lo_record()[0])
+        self.assertEqual(run_main(["headroom", "--data", self.path, "--lo", self.lo_path])[0], 1)
+
+    def test_missing_replica_device(self):
+        print("the replica stack's XM8 missing at code 0 fails")
+        self.assertFails(drop=[(0, "xcore.xdac.xm8")])
 
     def test_equal_margins(self):
         print("two equal least margins name the first in the deck's order")
@@ -659,9 +715,9 @@ class Dac(unittest.TestCase):
 
     def test_margin_both_ends(self):
         print("a 40 mV unit at code 0 and a 70 mV switch at code 63, then the other way round")
-        figures = self.measure(dips=[("xmu3_0", 0, 0.04), ("xm46", 63, 0.07)])
+        figures = self.measure(dips=[("xmu3", 0, 0.04), ("xm46", 63, 0.07)])
         self.assertAlmostEqual(figures["margin_mv"], 40.0, delta=1e-6)
-        figures = self.measure(dips=[("xmu3_0", 0, 0.07), ("xm46", 63, 0.04)])
+        figures = self.measure(dips=[("xmu3", 0, 0.07), ("xm46", 63, 0.04)])
         self.assertAlmostEqual(figures["margin_mv"], 40.0, delta=1e-6)
 
     def test_off_switch_ignored(self):

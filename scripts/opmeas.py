@@ -148,12 +148,16 @@ def device_model(device):
 
 
 def device_margin(device, vds, vdsat):
-    """Vds - Vdsat, taken as |Vds| - |Vdsat| for a PMOS, whose two values must both be negative."""
+    """Vds - Vdsat, and |Vds| - |Vdsat| for a PMOS.
+
+    ngspice prints a PMOS's values with its polarity taken out (both positive), other simulators
+    print them negative. A PMOS whose Vds has the other sign than its Vdsat conducts backwards and
+    counts as far below its saturation edge."""
     if device not in PMOS_DEVICES:
         return vds - vdsat
-    if vds > 0 or vdsat > 0:
-        raise MeasureError(f"{device} is a PMOS but reads vds {vds:.4g} V, vdsat {vdsat:.4g} V")
-    return abs(vds) - abs(vdsat)
+    if vdsat == 0:
+        raise MeasureError(f"{device} reads a Vdsat of zero, which gives no polarity")
+    return (vds - vdsat) * math.copysign(1.0, vdsat)
 
 
 def data_lines(path):

@@ -411,9 +411,31 @@ class Headroom(unittest.TestCase):
         self.assertAlmostEqual(opmeas.device_margin("xcore.xdac.xm6", -0.5, -0.3), 0.2, places=12)
         self.assertAlmostEqual(opmeas.device_margin("xcore.xdac.xm9", 0.5, 0.3), 0.2, places=12)
 
-    def test_pmos_positive_value_fails(self):
-        print("a PMOS that reads a positive Vds fails")
+    def test_pmos_ngspice_polarity(self):
+        print("the same PMOS as ngspice prints it, 0.5 V and 0.3 V, reads 200 mV too")
+        self.assertAlmostEqual(opmeas.device_margin("xcore.xdac.xm6", 0.5, 0.3), 0.2, places=12)
+        self.assertAlmostEqual(opmeas.device_margin("xcore.xdac.xm5", 0.3, 0.5), -0.2, places=12)
+
+    def test_pmos_backwards(self):
+        print("a PMOS whose Vds has the other sign than its Vdsat reads below zero")
+        self.assertAlmostEqual(opmeas.device_margin("xcore.xdac.xm6", -0.1, 0.3), -0.4, places=12)
+        self.assertAlmostEqual(opmeas.device_margin("xcore.xdac.xm6", 0.1, -0.3), -0.4, places=12)
+
+    def test_pmos_backwards_in_file_sets_least(self):
+        print("a file with the PMOS mirror's Vds turned positive reads a negative least margin there")
         lines = [line.replace("xm6.msky130_fd_pr__pfet_01v8[vds] = -", "xm6.msky130_fd_pr__pfet_01v8[vds] = ")
+                 for line in headroom_lines()]
+        with open(self.path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        write_table(self.lo_path, lo_record()[0])
+        figures, where = opmeas.headroom(self.path, self.lo_path)
+        self.assertAlmostEqual(figures["margin_mv"], -700.0, places=6)
+        self.assertEqual(where, "xcore.xdac.xm6 at code 0")
+
+    def test_pmos_zero_vdsat_fails(self):
+        print("a PMOS with a Vdsat of zero fails")
+        lines = [line.replace("xm5.msky130_fd_pr__pfet_01v8[vdsat] = -2.000000000000e-01",
+                              "xm5.msky130_fd_pr__pfet_01v8[vdsat] = 0.0")
                  for line in headroom_lines()]
         with open(self.path, "w") as handle:
             handle.write("\n".join(lines) + "\n")

@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 
 SIM := signoff sim $(SIGNOFF_CONFIG)
 
-.PHONY: all netlists logic layouts folded layout-plots datasheet core flow model typ corners crossings mc cal twice unit sar signoff pending cpu test clean
+.PHONY: all netlists logic layouts folded layout-plots datasheet core flow model typ corners crossings mc cal twice match-dac unit sar signoff pending cpu test clean
 
 all: netlists logic layouts folded
 
@@ -113,6 +113,11 @@ cal: all
 # Run two enables without reset in the whole circuit
 twice: all
 	$(SIM) twice --corner tt -j 1 --out build/twice
+
+# Run one DAC unit against a 32-finger bit over 100 mismatch samples, and compare their match with the kit's
+match-dac: all
+	signoff sim benches/match.toml dac_match --samples 100 -j 2 --out build/match_dac
+	python3 scripts/dacmatch.py build/match_dac/spec/values.csv
 
 # Run the project's own tests
 unit:

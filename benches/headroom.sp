@@ -73,7 +73,7 @@ foreach code 0 63
     end
   end
 
-  * PMOS mirror of the replica, printed through the pfet model
+  * PMOS mirror of the replica: ngspice prints its Vds and Vdsat positive, with the polarity taken out
   foreach device xcore.xdac.xm5 xcore.xdac.xm6
     foreach quantity vds vdsat
       echo -n "$code " >> headroom.txt

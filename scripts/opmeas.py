@@ -150,9 +150,9 @@ def device_model(device):
 def device_margin(device, vds, vdsat):
     """Vds - Vdsat, and |Vds| - |Vdsat| for a PMOS.
 
-    ngspice prints a PMOS's values with its polarity taken out (both positive), other simulators
-    print them negative. A PMOS whose Vds has the other sign than its Vdsat conducts backwards and
-    counts as far below its saturation edge."""
+    ngspice prints a PMOS's values with its polarity taken out (both positive), and negative values
+    read the same. A PMOS whose Vds has the other sign than its Vdsat conducts backwards and counts
+    as far below its saturation edge."""
     if device not in PMOS_DEVICES:
         return vds - vdsat
     if vdsat == 0:

@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 
 SIM := signoff sim $(SIGNOFF_CONFIG)
 
-.PHONY: all netlists logic layouts folded layout-plots datasheet core flow model typ corners crossings mc match cal twice unit sar signoff pending cpu test clean
+.PHONY: all netlists logic layouts folded layout-plots datasheet core flow model typ corners crossings mc match match-dac cal twice unit sar signoff pending cpu test clean
 
 all: netlists logic layouts folded
 
@@ -113,6 +113,11 @@ match: all
 	signoff sim benches/match.toml match_off --samples 0 -j $(JOBS) --out build/match_off
 	set -o pipefail; python3 scripts/matchmeas.py report build/match_iq/spec build/match_if/spec build/match_off/spec \
 	  | tee build/match.txt
+
+# Run one DAC unit against one 32-finger bit over mismatch samples
+match-dac: all
+	signoff sim benches/match.toml dac_match --samples 100 -j $(JOBS) --out build/match_dac
+	python3 scripts/dacmatch.py build/match_dac/spec/values.csv
 
 # Run the start-up search from a supply ramp and from the operating point
 cal: all

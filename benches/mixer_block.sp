@@ -3,7 +3,7 @@ Panif mixer conversion gain, rf port to differential IF at 2 MHz, loaded by the 
 * Supply
 vsupply vdd 0 {vdd}
 
-xdut vdd 0 rf lo_p lo_n if_p if_n ibias mixer
+xdut vdd 0 rf lo_p lo_n if_p if_n ibias vdd mixer
 
 * RF at 2.442 GHz from about the LNA output's impedance (300 ohm), at its DC level (vdd through the drain coil)
 vrf rf_source 0 sin({vdd} 10m 2.442g 0 0 0)

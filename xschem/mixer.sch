@@ -33,29 +33,47 @@ N -120 130 -80 130 {lab=gate}
 N -80 130 -40 130 {lab=gate}
 N -560 220 -320 220 {lab=ibias}
 N -320 220 -280 220 {lab=ibias}
-N -280 220 -120 220 {lab=ibias}
-N -120 190 -120 220 {lab=ibias}
 N -320 220 -320 250 {lab=ibias}
-N 0 160 0 340 {lab=vss}
 N 0 130 30 130 {lab=vss}
-N 30 130 30 340 {lab=vss}
-N -280 280 -280 340 {lab=vss}
 N -280 250 -250 250 {lab=vss}
-N -250 250 -250 340 {lab=vss}
-N -100 160 -100 340 {lab=vss}
-N -560 340 -280 340 {lab=vss}
-N -280 340 -250 340 {lab=vss}
-N -250 340 -100 340 {lab=vss}
-N -100 340 0 340 {lab=vss}
-N 0 340 30 340 {lab=vss}
+N -280 220 -190 220 {lab=ibias}
+N -130 220 -120 220 {lab=feed}
+N -120 190 -120 220 {lab=feed}
+N -560 180 -230 180 {lab=en}
+N -230 180 -160 180 {lab=en}
+N -230 180 -230 300 {lab=en}
+N -230 300 -230 390 {lab=en}
+N -160 220 -160 240 {lab=vss}
+N -190 330 -190 345 {lab=en_n}
+N -190 345 -190 360 {lab=en_n}
+N -190 345 -80 345 {lab=en_n}
+N -40 130 -40 315 {lab=gate}
+N -40 345 0 345 {lab=vss}
+N 0 160 0 345 {lab=vss}
+N 0 345 0 460 {lab=vss}
+N -40 375 -40 460 {lab=vss}
+N 30 130 30 460 {lab=vss}
+N -280 280 -280 460 {lab=vss}
+N -250 250 -250 460 {lab=vss}
+N -190 420 -190 460 {lab=vss}
+N -190 390 -160 390 {lab=vss}
+N -160 390 -160 460 {lab=vss}
+N -560 460 -280 460 {lab=vss}
+N -280 460 -250 460 {lab=vss}
+N -250 460 -190 460 {lab=vss}
+N -190 460 -160 460 {lab=vss}
+N -160 460 -40 460 {lab=vss}
+N -40 460 0 460 {lab=vss}
+N 0 460 30 460 {lab=vss}
 C {iopin.sym} -560 -240 0 1 {name=p1 lab=vdd}
-C {iopin.sym} -560 340 0 1 {name=p2 lab=vss}
+C {iopin.sym} -560 460 0 1 {name=p2 lab=vss}
 C {ipin.sym} -560 130 0 0 {name=p3 lab=rf}
 C {ipin.sym} -560 -20 0 0 {name=p4 lab=lo_p}
 C {ipin.sym} 320 -20 0 1 {name=p5 lab=lo_n}
 C {opin.sym} 320 -100 0 0 {name=p6 lab=if_p}
 C {opin.sym} 320 -70 0 0 {name=p7 lab=if_n}
 C {ipin.sym} -560 220 0 0 {name=p8 lab=ibias}
+C {ipin.sym} -560 180 0 0 {name=p9 lab=en}
 C {sky130_fd_pr/res_high_po.sym} -160 -150 0 0 {name=R3 W=5.73 L=14.19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -180 -150 0 0 {name=l1 lab=vss}
 T {load, matched to R2} -330 -175 0 0 0.15 0.15 {}
@@ -91,11 +109,40 @@ T {RF coupling, 1 pF
 against 70 fF of gate} -340 80 0 0 0.15 0.15 {}
 C {lab_wire.sym} -80 130 0 0 {name=l6 lab=gate}
 C {sky130_fd_pr/res_high_po.sym} -120 160 2 0 {name=R1 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-T {gate feed, 60 kohm, keeps
-the RF off the reference} -90 230 0 0 0.15 0.15 {}
+C {lab_pin.sym} -100 160 0 1 {name=l7 lab=vss}
+T {gate feed, 20 kohm, keeps
+the RF off the reference} -90 182 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 250 0 0 {name=M4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {reference diode, 20 uA,
 same L as M1} -480 260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -160 200 1 0 {name=M5 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -160 240 0 1 {name=l8 lab=vss}
+T {feed switch on the ibias side, off the RF
+gate; no DC current, a few kohm beside R1} -450 143 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -210 300 0 0 {name=M8 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -190 270 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} -190 300 0 1 {name=l10 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -210 390 0 0 {name=M7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {M8, M7: enable inverter, least
+size, drives one static gate} -540 390 0 0 0.15 0.15 {}
+C {lab_wire.sym} -120 345 0 0 {name=l11 lab=en_n}
+C {lab_wire.sym} -120 220 0 0 {name=l12 lab=feed}
+C {sky130_fd_pr/nfet_01v8.sym} -60 345 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {pull-down, least width: holds the
+gate at vss with the feed open,
+0.3 fF on the gate} 50 370 0 0 0.15 0.15 {}

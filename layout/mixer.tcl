@@ -9,6 +9,10 @@ set finger_w 5
 set gate_l 0.15
 set gm_fingers 8
 set ref_w 1
+set feed_switch_w 1
+set pull_down_w 0.42
+set inverter_n_w 0.42
+set inverter_p_w 0.84
 set rf_cap 22
 set if_cap_w 25
 set if_cap_l 26.5
@@ -32,6 +36,13 @@ set feed_x -8
 set feed_y -9
 set ref_x -8
 set ref_y 6
+set feed_switch_x -4.6
+set feed_switch_y 8
+set inverter_n_y 7
+set inverter_p_y 13.5
+set pull_down_x -5.2
+set pull_down_y -17
+set enable_x -5.2
 set rf_cap_x -24
 set rf_cap_y -9
 set rail_x {-11 6}
@@ -119,6 +130,10 @@ place reference sky130_fd_pr__nfet_01v8 $ref_x $ref_y w $ref_w l $gate_l nf 1 gu
 place load_n [resistor_cell $load_w] [expr {-$load_x}] $load_y w $load_w l $load_l guard 1
 place load_p [resistor_cell $load_w] $load_x $load_y w $load_w l $load_l guard 1
 place feed [resistor_cell $feed_w] $feed_x $feed_y w $feed_w l $feed_l guard 1
+place feed_switch sky130_fd_pr__nfet_01v8 $feed_switch_x $feed_switch_y w $feed_switch_w l $gate_l nf 1 guard 1 botc 0
+place pull_down sky130_fd_pr__nfet_01v8 $pull_down_x $pull_down_y w $pull_down_w l $gate_l nf 1 guard 1 botc 0
+place inverter_n sky130_fd_pr__nfet_01v8 0 $inverter_n_y w $inverter_n_w l $gate_l nf 1 guard 1 botc 0
+place inverter_p sky130_fd_pr__pfet_01v8 0 $inverter_p_y w $inverter_p_w l $gate_l nf 1 guard 1 topc 0
 place rf_cap sky130_fd_pr__cap_mim_m3_1 $rf_cap_x $rf_cap_y w $rf_cap l $rf_cap
 place if_cap sky130_fd_pr__cap_mim_m3_1 0 $if_cap_y w $if_cap_w l $if_cap_l nx 2 ny 2 bconnect 0
 
@@ -248,8 +263,56 @@ via mcon [lindex $rail_x 0] [expr {$ref_y - 0.5}] 0.17
 set ibias_x -6.5
 set feed_top [expr {$feed_y + $feed_l / 2.0 + 1.0}]
 rect metal1 [expr {$ref_x + 0.105}] [expr {$ref_y - 0.2}] [expr {$ibias_x + 0.2}] [expr {$ref_y + 0.2}]
-vwire metal1 $ibias_x $ref_y $feed_top $bus
-hwire metal1 $feed_x $ibias_x $feed_top $bus
+vwire metal1 $ibias_x $ref_y $feed_switch_y $bus
+
+# Connect the feed switch: ibias on its left column, the feed resistor's top on its right one
+set switch_left [expr {$feed_switch_x - 0.22}]
+set switch_right [expr {$feed_switch_x + 0.22}]
+rect metal1 [expr {$ibias_x - 0.2}] [expr {$feed_switch_y - 0.2}] [expr {$switch_left + 0.115}] [expr {$feed_switch_y + 0.2}]
+rect metal1 [expr {$switch_right - 0.115}] [expr {$feed_top - 0.2}] [expr {$switch_right + 0.115}] [expr {$feed_switch_y - 0.6}]
+hwire metal1 $feed_x $switch_right $feed_top $bus
+
+# Tie the switch's ring to the reference's ring, which is on vss
+set ref_ring [expr {$ref_x + 0.875}]
+set switch_ring [expr {$feed_switch_x - 0.875}]
+rect locali [expr {$ref_ring - 0.125}] [expr {$ref_y + 0.85}] [expr {$switch_ring + 0.125}] [expr {$ref_y + 1.15}]
+
+# Draw the enable inverter between the loads: source of the NMOS to the switch pair's ring,
+# source of the PMOS up to the vdd rail, gates joined between the two devices
+set inverter_n_ring [expr {$inverter_n_y - 0.84}]
+rect metal1 -0.335 [expr {$inverter_n_ring - 0.15}] -0.105 [expr {$inverter_n_y - 0.3}]
+via mcon -0.22 $inverter_n_ring 0.17
+rect locali -1.0 [expr {$switch_y + 3.25}] -0.6 [expr {$inverter_n_ring + 0.05}]
+set inverter_p_ring [expr {$inverter_p_y + 1.075}]
+rect metal1 -0.335 [expr {$inverter_p_y + 0.5}] -0.105 $vdd_y
+via mcon -0.22 $inverter_p_ring 0.17
+rect metal1 -0.145 [expr {$inverter_n_y + 0.215}] 0.145 [expr {$inverter_p_y - 0.445}]
+
+# Join the inverter's drains on metal2 and take en_n over the switch pair on metal3
+set inverter_n_drain [expr {$inverter_n_y - 0.155}]
+set inverter_p_drain [expr {$inverter_p_y + 0.18}]
+set enable_n_y 10
+column_via 0.22 $inverter_n_drain
+column_via 0.22 $inverter_p_drain
+vwire metal2 0.22 $inverter_n_drain $inverter_p_drain $bus
+hwire metal2 $enable_x 0.22 $enable_n_y $bus
+via23 $enable_x $enable_n_y
+set pull_down_via [expr {$pull_down_y + 1.8}]
+vwire metal3 $enable_x $enable_n_y $pull_down_via $bus
+via23 $enable_x $pull_down_via
+via12 $enable_x $pull_down_via
+
+# Bring en to the switch's gate and the inverter's gates
+set enable_y 10.3
+rect metal1 [expr {$feed_switch_x - 0.145}] [expr {$feed_switch_y + 0.505}] [expr {$feed_switch_x + 0.145}] [expr {$enable_y + 0.15}]
+rect metal1 [expr {$feed_switch_x - 0.145}] [expr {$enable_y - 0.15}] 0.145 [expr {$enable_y + 0.15}]
+
+# Connect the pull-down: gate from en_n above, drain to the transconductor's gate spine,
+# source and ring down to the vss rail
+rect metal1 [expr {$pull_down_x - 0.145}] [expr {$pull_down_y + 0.215}] [expr {$pull_down_x + 0.145}] $pull_down_via
+rect metal1 [expr {$pull_down_x + 0.105}] [expr {$pull_down_y - 0.3}] $gate_x $pull_down_y
+rect metal1 [expr {$pull_down_x - 0.335}] $vss_y [expr {$pull_down_x - 0.105}] [expr {$pull_down_y - 0.3}]
+via mcon [expr {$pull_down_x - 0.22}] [expr {$pull_down_y - 0.84}] 0.17
 
 # Draw the supply rails
 hwire metal1 [lindex $rail_x 0] [lindex $rail_x 1] $vss_y 1.0
@@ -290,7 +353,8 @@ port_label lo_p metal3 $lo_p_x $switch_y
 port_label lo_n metal1 $lo_n_x $switch_y
 port_label if_p metal2 $load_x [expr {$load_y - 5}]
 port_label if_n metal2 [expr {-$load_x}] [expr {$load_y - 5}]
-port_label ibias metal1 $ibias_x [expr {$ref_y - 2}]
+port_label ibias metal1 $ibias_x [expr {$ref_y + 1}]
+port_label en metal1 -2 $enable_y
 
 # Check and write the GDS
 select top cell

@@ -10,6 +10,7 @@ set gate_l 0.15
 set gm_fingers 8
 set ref_w 1
 set feed_switch_w 1
+set feed_switch_p_w 4
 set pull_down_w 0.42
 set inverter_n_w 0.42
 set inverter_p_w 0.84
@@ -38,6 +39,8 @@ set ref_x -8
 set ref_y 6
 set feed_switch_x -4.6
 set feed_switch_y 8
+set feed_switch_p_x -12.5
+set feed_switch_p_y 11
 set inverter_n_y 7
 set inverter_p_y 13.5
 set pull_down_x -5.2
@@ -131,6 +134,7 @@ place load_n [resistor_cell $load_w] [expr {-$load_x}] $load_y w $load_w l $load
 place load_p [resistor_cell $load_w] $load_x $load_y w $load_w l $load_l guard 1
 place feed [resistor_cell $feed_w] $feed_x $feed_y w $feed_w l $feed_l guard 1
 place feed_switch sky130_fd_pr__nfet_01v8 $feed_switch_x $feed_switch_y w $feed_switch_w l $gate_l nf 1 guard 1 botc 0
+place feed_switch_p sky130_fd_pr__pfet_01v8 $feed_switch_p_x $feed_switch_p_y w $feed_switch_p_w l $gate_l nf 1 guard 1 botc 0
 place pull_down sky130_fd_pr__nfet_01v8 $pull_down_x $pull_down_y w $pull_down_w l $gate_l nf 1 guard 1 botc 0
 place inverter_n sky130_fd_pr__nfet_01v8 0 $inverter_n_y w $inverter_n_w l $gate_l nf 1 guard 1 botc 0
 place inverter_p sky130_fd_pr__pfet_01v8 0 $inverter_p_y w $inverter_p_w l $gate_l nf 1 guard 1 topc 0
@@ -272,6 +276,32 @@ rect metal1 [expr {$ibias_x - 0.2}] [expr {$feed_switch_y - 0.2}] [expr {$switch
 rect metal1 [expr {$switch_right - 0.115}] [expr {$feed_top - 0.2}] [expr {$switch_right + 0.115}] [expr {$feed_switch_y - 0.6}]
 hwire metal1 $feed_x $switch_right $feed_top $bus
 
+# Connect the PMOS half of the feed switch left of the loads: ibias from the reference's
+# gate on metal2 to its right column, the feed from the resistor's top to its left column
+set switch_p_left [expr {$feed_switch_p_x - 0.22}]
+set switch_p_right [expr {$feed_switch_p_x + 0.22}]
+set ibias_tap_x [expr {$ref_x + 0.22}]
+set ibias_tap_y [expr {$ref_y + 0.95}]
+set ibias_route_y [expr {$feed_switch_p_y - 0.4}]
+via12 $ibias_tap_x $ibias_tap_y
+vwire metal2 $ibias_tap_x $ibias_tap_y $ibias_route_y $bus
+hwire metal2 $switch_p_right $ibias_tap_x $ibias_route_y $bus
+column_via $switch_p_right $ibias_route_y
+set feed_tap_x -7.3
+set feed_route_x -14.2
+set feed_route_y [expr {$feed_switch_p_y - 1.7}]
+via12 $feed_tap_x $feed_top
+hwire metal2 $feed_route_x $feed_tap_x $feed_top $bus
+vwire metal2 $feed_route_x $feed_top $feed_route_y $bus
+hwire metal2 $feed_route_x $switch_p_left $feed_route_y $bus
+column_via $switch_p_left $feed_route_y
+
+# Tie the PMOS ring to vdd
+set switch_p_ring [expr {$feed_switch_p_y + 2.655}]
+set switch_p_tie [expr {$feed_switch_p_x - 0.7}]
+via mcon $switch_p_tie $switch_p_ring 0.17
+vwire metal1 $switch_p_tie $switch_p_ring $vdd_y $bus
+
 # Tie the switch's ring to the reference's ring, which is on vss
 set ref_ring [expr {$ref_x + 0.875}]
 set switch_ring [expr {$feed_switch_x - 0.875}]
@@ -298,7 +328,12 @@ vwire metal2 0.22 $inverter_n_drain $inverter_p_drain $bus
 hwire metal2 $enable_x 0.22 $enable_n_y $bus
 via23 $enable_x $enable_n_y
 set pull_down_via [expr {$pull_down_y + 1.8}]
-vwire metal3 $enable_x $enable_n_y $pull_down_via $bus
+set switch_p_gate [expr {$feed_switch_p_y + 3.2}]
+vwire metal3 $enable_x $switch_p_gate $pull_down_via $bus
+hwire metal3 $feed_switch_p_x $enable_x $switch_p_gate $bus
+via23 $feed_switch_p_x $switch_p_gate
+via12 $feed_switch_p_x $switch_p_gate
+rect metal1 [expr {$feed_switch_p_x - 0.145}] [expr {$feed_switch_p_y + 2.025}] [expr {$feed_switch_p_x + 0.145}] $switch_p_gate
 via23 $enable_x $pull_down_via
 via12 $enable_x $pull_down_via
 
@@ -316,7 +351,7 @@ via mcon [expr {$pull_down_x - 0.22}] [expr {$pull_down_y - 0.84}] 0.17
 
 # Draw the supply rails
 hwire metal1 [lindex $rail_x 0] [lindex $rail_x 1] $vss_y 1.0
-hwire metal1 [expr {-$load_x - 2}] [expr {$load_x + 2}] $vdd_y 1.0
+hwire metal1 [expr {$feed_switch_p_x - 0.7}] [expr {$load_x + 2}] $vdd_y 1.0
 
 # Connect the loads: top ends to vdd, bottom ends to the IF outputs
 set load_end [expr {$load_l / 2.0 + 1.0}]

@@ -37,36 +37,41 @@ N -320 220 -320 250 {lab=ibias}
 N 0 130 30 130 {lab=vss}
 N -280 250 -250 250 {lab=vss}
 N -280 220 -190 220 {lab=ibias}
+N -190 220 -190 300 {lab=ibias}
 N -130 220 -120 220 {lab=feed}
+N -130 220 -130 300 {lab=feed}
 N -120 190 -120 220 {lab=feed}
 N -560 180 -230 180 {lab=en}
 N -230 180 -160 180 {lab=en}
-N -230 180 -230 300 {lab=en}
-N -230 300 -230 390 {lab=en}
+N -230 180 -230 400 {lab=en}
+N -230 400 -230 490 {lab=en}
 N -160 220 -160 240 {lab=vss}
-N -190 330 -190 345 {lab=en_n}
-N -190 345 -190 360 {lab=en_n}
-N -190 345 -80 345 {lab=en_n}
-N -40 130 -40 315 {lab=gate}
-N -40 345 0 345 {lab=vss}
-N 0 160 0 345 {lab=vss}
-N 0 345 0 460 {lab=vss}
-N -40 375 -40 460 {lab=vss}
-N 30 130 30 460 {lab=vss}
-N -280 280 -280 460 {lab=vss}
-N -250 250 -250 460 {lab=vss}
-N -190 420 -190 460 {lab=vss}
-N -190 390 -160 390 {lab=vss}
-N -160 390 -160 460 {lab=vss}
-N -560 460 -280 460 {lab=vss}
-N -280 460 -250 460 {lab=vss}
-N -250 460 -190 460 {lab=vss}
-N -190 460 -160 460 {lab=vss}
-N -160 460 -40 460 {lab=vss}
-N -40 460 0 460 {lab=vss}
-N 0 460 30 460 {lab=vss}
+N -160 300 -160 270 {lab=vdd}
+N -190 430 -190 445 {lab=en_n}
+N -190 445 -190 460 {lab=en_n}
+N -190 445 -160 445 {lab=en_n}
+N -160 445 -80 445 {lab=en_n}
+N -160 340 -160 445 {lab=en_n}
+N -40 130 -40 415 {lab=gate}
+N -40 445 0 445 {lab=vss}
+N 0 160 0 445 {lab=vss}
+N 0 445 0 560 {lab=vss}
+N -40 475 -40 560 {lab=vss}
+N 30 130 30 560 {lab=vss}
+N -280 280 -280 560 {lab=vss}
+N -250 250 -250 560 {lab=vss}
+N -190 520 -190 560 {lab=vss}
+N -190 490 -160 490 {lab=vss}
+N -160 490 -160 560 {lab=vss}
+N -560 560 -280 560 {lab=vss}
+N -280 560 -250 560 {lab=vss}
+N -250 560 -190 560 {lab=vss}
+N -190 560 -160 560 {lab=vss}
+N -160 560 -40 560 {lab=vss}
+N -40 560 0 560 {lab=vss}
+N 0 560 30 560 {lab=vss}
 C {iopin.sym} -560 -240 0 1 {name=p1 lab=vdd}
-C {iopin.sym} -560 460 0 1 {name=p2 lab=vss}
+C {iopin.sym} -560 560 0 1 {name=p2 lab=vss}
 C {ipin.sym} -560 130 0 0 {name=p3 lab=rf}
 C {ipin.sym} -560 -20 0 0 {name=p4 lab=lo_p}
 C {ipin.sym} 320 -20 0 1 {name=p5 lab=lo_n}
@@ -123,26 +128,34 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -160 240 0 1 {name=l8 lab=vss}
-T {feed switch on the ibias side, off the RF
-gate; no DC current, a few kohm beside R1} -450 143 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -210 300 0 0 {name=M8 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {M5, M9: feed switch on the ibias side, off
+the RF gate; no DC current, a few kohm beside R1} -450 143 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -210 400 0 0 {name=M8 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -190 270 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} -190 300 0 1 {name=l10 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -210 390 0 0 {name=M7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} -190 370 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} -190 400 0 1 {name=l10 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -210 490 0 0 {name=M7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {M8, M7: enable inverter, least
-size, drives one static gate} -540 390 0 0 0.15 0.15 {}
-C {lab_wire.sym} -120 345 0 0 {name=l11 lab=en_n}
+size, drives one static gate} -540 490 0 0 0.15 0.15 {}
+C {lab_wire.sym} -120 445 0 0 {name=l11 lab=en_n}
 C {lab_wire.sym} -120 220 0 0 {name=l12 lab=feed}
-C {sky130_fd_pr/nfet_01v8.sym} -60 345 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -60 445 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {pull-down, least width: holds the
 gate at vss with the feed open,
-0.3 fF on the gate} 50 370 0 0 0.15 0.15 {}
+0.3 fF on the gate} 50 470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -160 320 3 0 {name=M9 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -160 270 0 1 {name=l13 lab=vdd}
+T {M9: at ss, -40 C, 1.62 V the NMOS half is below
+threshold at the reference's 0.92 V, and this
+PMOS half wakes the gate in about 2 us, not 77} -540 300 0 0 0.15 0.15 {}

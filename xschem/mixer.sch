@@ -158,4 +158,4 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -160 270 0 1 {name=l13 lab=vdd}
 T {M9: at ss, -40 C, 1.62 V the NMOS half is below
 threshold at the reference's 0.92 V, and this
-PMOS half wakes the gate in about 2 us, not 77} -540 300 0 0 0.15 0.15 {}
+PMOS half wakes the gate in about 3 us, not 77} -540 300 0 0 0.15 0.15 {}

@@ -6,10 +6,10 @@ Panif model: IF amplifier transfer and noise, raw IF offset and the DAC at every
 vsupply vdd 0 {vdd}
 
 * Bias, LO buffer at rest, mixer, IF amplifier, DAC and comparator as in the receiver
-xbias vdd 0 ib_lna ib_lo ib_mix ib_if ib_dac bias
+xbias vdd 0 ib_lna ib_lo ib_mix ib_if ib_dac ib_lo_q ib_dac_q 0 bias
 xlo vdd 0 lo_p lo_n lo_buf_p lo_buf_n ib_lo lo_buffer
 xmix vdd 0 rf lo_buf_p lo_buf_n mix_if_p mix_if_n ib_mix mixer
-xif vdd 0 in_p in_n if_p if_n ib_if if_amp
+xif vdd 0 in_p in_n if_p if_n ib_if vdd if_amp
 xdac vdd 0 ib_dac code5 code4 code3 code2 code1 code0 if_p if_n dac
 xcmp vdd 0 if_p if_n cmp_clk cmp_out cmp_out_n comparator
 cifp if_p 0 1p

@@ -7,10 +7,10 @@ Panif model: mixer conversion gain, compression, output pole and noise
 vsupply vdd 0 {vdd}
 
 * Bias, LO buffer and mixer, loaded as in the receiver with the DAC at mid code
-xbias vdd 0 ib_lna ib_lo ib_mix ib_if ib_dac bias
+xbias vdd 0 ib_lna ib_lo ib_mix ib_if ib_dac ib_lo_q ib_dac_q 0 bias
 xlo vdd 0 lo_p lo_n lo_buf_p lo_buf_n ib_lo lo_buffer
 xmix vdd 0 rf lo_buf_p lo_buf_n mix_if_p mix_if_n ib_mix mixer
-xif vdd 0 mix_if_p mix_if_n if_p if_n ib_if if_amp
+xif vdd 0 mix_if_p mix_if_n if_p if_n ib_if vdd if_amp
 xdac vdd 0 ib_dac vdd 0 0 0 0 0 if_p if_n dac
 xcmp vdd 0 if_p if_n 0 cmp_out cmp_out_n comparator
 cifp if_p 0 1p

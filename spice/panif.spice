@@ -15,11 +15,11 @@ xlg rf_in lna_in coil l=lg_value
 xls lna_src vss coil l=ls_value
 xld vdd lna_out coil l=ld_value
 
-xbias vdd vss ib_lna ib_lo ib_mix ib_if ib_dac bias
+xbias vdd vss ib_lna ib_lo ib_mix ib_if ib_dac ib_lo_q ib_dac_q vss bias
 xlna vdd vss lna_in lna_src lna_out ib_lna lna_on lna
 xlo vdd vss lo_p lo_n lo_buf_p lo_buf_n ib_lo lo_buffer
 xmix vdd vss lna_out lo_buf_p lo_buf_n mix_if_p mix_if_n ib_mix mixer
-xif vdd vss mix_if_p mix_if_n if_p if_n ib_if if_amp
+xif vdd vss mix_if_p mix_if_n if_p if_n ib_if vdd if_amp
 xdac vdd vss ib_dac code5 code4 code3 code2 code1 code0 if_p if_n dac
 xcmp vdd vss if_p if_n cmp_clk cmp_out cmp_out_n comparator
 .ends panif_core

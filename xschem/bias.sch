@@ -85,6 +85,48 @@ N 1970 -350 1970 -300 {lab=ib_if}
 N 1970 -300 2030 -300 {lab=ib_if}
 N 2320 -350 2320 -300 {lab=ib_dac}
 N 2320 -300 2380 -300 {lab=ib_dac}
+N 2320 -500 2450 -500 {lab=vdd}
+N 2450 -500 2670 -500 {lab=vdd}
+N 2670 -500 3020 -500 {lab=vdd}
+N 250 200 2450 200 {lab=vss}
+N 2450 200 2670 200 {lab=vss}
+N 2670 200 3020 200 {lab=vss}
+N 2450 -500 2450 -130 {lab=vdd}
+N 2450 -100 2500 -100 {lab=vdd}
+N 2450 -70 2450 -50 {lab=q_on_b}
+N 2450 -50 2450 -30 {lab=q_on_b}
+N 2450 -50 2530 -50 {lab=q_on_b}
+N 2450 0 2500 0 {lab=vss}
+N 2450 30 2450 200 {lab=vss}
+N 2410 -100 2410 -50 {lab=q_on}
+N 2410 -50 2410 0 {lab=q_on}
+N 2340 -50 2410 -50 {lab=q_on}
+N 2670 -500 2670 -410 {lab=vdd}
+N 2670 -380 2740 -380 {lab=vdd}
+N 2590 -380 2630 -380 {lab=gate_p}
+N 2670 -350 2670 -300 {lab=lo_q_steer}
+N 2670 -300 2800 -300 {lab=lo_q_steer}
+N 2800 -300 2800 -220 {lab=lo_q_steer}
+N 2670 -270 2720 -270 {lab=vdd}
+N 2590 -270 2630 -270 {lab=q_on}
+N 2670 -240 2670 200 {lab=vss}
+N 2800 -190 2850 -190 {lab=vdd}
+N 2720 -190 2760 -190 {lab=q_on_b}
+N 2800 -160 2800 -120 {lab=ib_lo_q}
+N 2800 -120 2880 -120 {lab=ib_lo_q}
+N 3020 -500 3020 -410 {lab=vdd}
+N 3020 -380 3090 -380 {lab=vdd}
+N 2940 -380 2980 -380 {lab=gate_p}
+N 3020 -350 3020 -300 {lab=dac_q_steer}
+N 3020 -300 3150 -300 {lab=dac_q_steer}
+N 3150 -300 3150 -220 {lab=dac_q_steer}
+N 3020 -270 3070 -270 {lab=vdd}
+N 2940 -270 2980 -270 {lab=q_on}
+N 3020 -240 3020 200 {lab=vss}
+N 3150 -190 3200 -190 {lab=vdd}
+N 3070 -190 3110 -190 {lab=q_on_b}
+N 3150 -160 3150 -120 {lab=ib_dac_q}
+N 3150 -120 3230 -120 {lab=ib_dac_q}
 T {Constant-gm bias with start-up} -1300 -720 0 0 0.4 0.4 {}
 C {iopin.sym} -1300 -500 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -1300 200 0 1 {name=p2 lab=vss}
@@ -93,6 +135,70 @@ C {opin.sym} 1330 -300 0 0 {name=p4 lab=ib_lo}
 C {opin.sym} 1680 -300 0 0 {name=p5 lab=ib_mix}
 C {opin.sym} 2030 -300 0 0 {name=p6 lab=ib_if}
 C {opin.sym} 2380 -300 0 0 {name=p7 lab=ib_dac}
+T {Q outputs: the same 20 uA, steered in the drain by q_on} 2340 -640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2430 -100 0 0 {name=M19 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2500 -100 0 1 {name=l60 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2430 0 0 0 {name=M20 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2500 0 0 1 {name=l61 lab=vss}
+C {lab_pin.sym} 2530 -50 0 1 {name=l62 lab=q_on_b}
+T {q_on inverter, logic size} 2300 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2650 -380 0 0 {name=M13 W=64 L=2 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2740 -380 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 2590 -380 0 0 {name=l64 lab=gate_p}
+C {sky130_fd_pr/pfet_01v8.sym} 2650 -270 0 0 {name=M15 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2720 -270 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 2590 -270 0 0 {name=l66 lab=q_on}
+C {sky130_fd_pr/pfet_01v8.sym} 2780 -190 0 0 {name=M14 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2850 -190 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 2720 -190 0 0 {name=l68 lab=q_on_b}
+C {opin.sym} 2880 -120 0 0 {name=p8 lab=ib_lo_q}
+T {two M4 units, as ib_lo; switched in the drain,
+never at gate_p, whose 4 pF would be kicked} 2560 -470 0 0 0.15 0.15 {}
+T {dump to vss while q_on is low, so the
+mirror stays saturated and its channel
+charge holds when q_on changes} 2690 -40 0 0 0.15 0.15 {}
+T {to the output while q_on is high; W=4 drops
+under 50 mV at 20 uA, so the mirror keeps its
+Vds at ss_cold and 1.62 V} 2690 -100 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -380 0 0 {name=M16 W=64 L=2 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3090 -380 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 2940 -380 0 0 {name=l70 lab=gate_p}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -270 0 0 {name=M18 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3070 -270 0 1 {name=l71 lab=vdd}
+C {lab_pin.sym} 2940 -270 0 0 {name=l72 lab=q_on}
+C {sky130_fd_pr/pfet_01v8.sym} 3130 -190 0 0 {name=M17 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3200 -190 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 3070 -190 0 0 {name=l74 lab=q_on_b}
+C {opin.sym} 3230 -120 0 0 {name=p9 lab=ib_dac_q}
+T {two M4 units, as ib_dac} 3040 -470 0 0 0.15 0.15 {}
+T {steering pair, as for ib_lo_q} 3040 -40 0 0 0.15 0.15 {}
+C {ipin.sym} 2340 -50 0 0 {name=p10 lab=q_on}
+C {lab_wire.sym} 2760 -300 0 0 {name=lw4 lab=lo_q_steer}
+C {lab_wire.sym} 3110 -300 0 0 {name=lw5 lab=dac_q_steer}
 T {core: 10 uA a branch at typical, near weak
 inversion, I = n kT/q ln(K) / R with K = 4} -300 -640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 230 -380 0 0 {name=M4 W=32 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X

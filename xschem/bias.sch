@@ -173,8 +173,8 @@ T {dump to vss while q_on is low, so the
 mirror stays saturated and its channel
 charge holds when q_on changes} 2690 -40 0 0 0.15 0.15 {}
 T {to the output while q_on is high; W=4 drops
-under 50 mV at 20 uA, so the mirror keeps its
-Vds at ss_cold and 1.62 V} 2690 -100 0 0 0.15 0.15 {}
+40 to 70 mV, which leaves the mirror 0.3 V
+past Vdsat at ss_cold and 1.62 V} 2690 -100 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -380 0 0 {name=M16 W=64 L=2 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

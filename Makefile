@@ -108,9 +108,9 @@ mc: all
 
 # Run the I/Q matching benches over mismatch samples and print their spread
 match: all
-	signoff sim benches/match.toml match_iq --samples 30 -j $(JOBS) --out build/match_iq
+	signoff sim benches/match.toml match_iq --corner tt,ss_cold --samples 30 -j $(JOBS) --out build/match_iq
 	signoff sim benches/match.toml match_if --corner tt --samples 40 -j $(JOBS) --out build/match_if
-	signoff sim benches/match.toml match_off --samples 0 -j $(JOBS) --out build/match_off
+	signoff sim benches/match.toml match_off --corner tt,ss_cold --samples 0 -j $(JOBS) --out build/match_off
 	set -o pipefail; python3 scripts/matchmeas.py report build/match_iq/spec build/match_if/spec build/match_off/spec \
 	  | tee build/match.txt
 

@@ -295,3 +295,76 @@ loading it, and the drivers' gate charge never reaches `ibias`. It costs 40 uA (
 5.4 ns to settle within 0.77 uA and at most 0.009 uA left at the strobe, with the least step 0.995 to
 0.999. The mirror's output keeps 74 mV past Vdsat at ss_hot (1.62 V) and 149 mV at ss_cold, read from
 an operating point of the same bench. The row dac_settle now holds the settling within two clocks.
+
+## Cells for two channels
+
+**The mixer's NMOS feed switch did not turn on at ss, -40 C.** The enable opens the transconductor's
+gate feed at the ibias end, where the shared reference sits at 0.85 V at tt and 0.92 V at ss_cold, and
+the switch's gate only reaches vdd. A 1/0.15 um NMOS had 58 mV of overdrive at tt, was 284 mV below
+threshold at ss_cold (21.6 Mohm) and took 77 us to wake the gate there, against 0.21 us at tt. A
+4/0.15 um PMOS beside it, driven by the inverted enable, makes a transmission gate, which wakes the
+gate in 3.0 us at ss_cold on the schematic (3.3 us extracted) and 0.29 us at ss_hot. The mixer gain
+row moved by less than 0.01 dB at every corner. The IF amplifier's tail feed was built as a
+transmission gate from the start.
+
+**Waking one mixer pulls the other's tail.** When the Q mixer is enabled, its 1 pF gate node charges
+from the shared ibias node, and the enabled mixer's tail dips for 0.1 to 0.3 us, by 27% at tt and
+2.6% at ss_cold (pair deck outside the repository, schematic and extracted). The wait after an IQ_EN
+change must cover this dip and the 3 us wake at ss_cold.
+
+**The Q bias outputs slowed the bias start-up.** The two new 64 um mirrors add about 2 pF on gate_p,
+and start_us went from 0.219 to 0.298 us at tt and from 0.382 to 0.467 us at ss_cold. Shrinking the
+mirrors in a scratch copy restored 0.219 us, and doubling the start-up injector did not help. The cost
+is accepted, because switching the outputs at their gates would kick gate_p (R25), and the 1 us wait
+before CAL_EN keeps its margin. Each Q output is steered between its pin and a dump to vss, so the
+mirror stays saturated in both states. On a q_on edge gate_p moved 0.34 mV at tt and the LNA's bias
+current peaked at 1.4% for under a nanosecond (displacement current) and was within 0.2% after 5 ns.
+The steering switch takes 40 to 70 mV of the mirror's Vds, so ib_lo_q runs about 0.9% below ib_lo.
+
+**xschem orders a subcircuit's ports by the order of the pins in the file.** The q_on pin had to be
+placed after the two Q output pins. A net name written only in a wire's lab field is not kept, so
+the steering nodes carry their own labels.
+
+**ngspice prints a PMOS's Vds and Vdsat positive.** The first headroom run with the DAC drivers'
+replica expected negative values and failed on XM5 at 1.29 V. The margin is now taken from the
+magnitudes with the sign of Vdsat, so a device that conducts backwards still reads below zero.
+
+**The drivers' replica mirror had 43 mV of margin at ff, 105 C, 1.62 V.** With the replica in the
+headroom figure (R28), M6 (W = 16) read 43.1 mV at that crossing and 60.0 mV at ss_hot. Its Vds is the
+supply less the drive level, which the replica must hold, so M5 and M6 went to W = 32 (nf = 4) at the
+same length, which lowers Vdsat from 0.300 to 0.220 V and gives 108.4 mV at the crossing.
+
+**The compacted DAC's steps spread more at the process corners.** The kit scales a corner's threshold
+shift by (0.035 x 7/W + 0.965) on a device's total width, so a 1 um LSB moves about 1.21 times the base
+figure and the 32-finger MSB about 0.97 times. With separate 1 um units every bit shared the factor.
+The mid-code step now reads 1.13 of the mean at ss_cold and 0.86 at ff_cold in dac_step, and the
+largest step 1.155 on the model at ss_cold, inside the 0.5 to 1.5 rows. The cause was read from the
+kit's expression and not simulated on its own. One cal run at tt took 123 CPU seconds with the
+compacted DAC against 211 s before (this machine, shared with other runs at the time).
+
+**The I/Q pair's gain match is set by the mixers' transconductors.** `make match` at commit c7a7d13
+(two drawn LO buffers in quadrature, two drawn mixers on one shared reference, two IF amplifiers on
+one shared reference, 30 samples) gave a gain ratio sigma of 0.111 dB and a phase sigma of 0.30
+degrees at tt, and 0.139 dB and 0.41 degrees at ss_cold. That is 33.4 and 31.3 dB of image rejection
+at three sigma (mean plus three sigma of each error), against 30 dB. The IF pair alone gave 0.035 dB
+over 40 samples. The gain figure is above the plan's 0.1 dB for both pairs together, so the devices
+that set the ratio were found one by one: a threshold shift on one device of the I channel at a time,
+with the mixer extracted, at tt. Scaled to each device's threshold sigma from the kit's expression,
+the transconductor (1.90 mV) moves the ratio by 0.053 dB and 0.13 degrees, the LO buffer's 4 x 0.5 um
+reference (2.80 mV) by 0.020 dB and 0.10 degrees, and the switches and the shared references by less
+than 0.002 dB. With the schematic mixer the transconductor moves the phase only half as much, and 30
+samples with every cell on its schematic gave 0.075 dB and 0.17 degrees, so the extracted mixer's
+wiring capacitance on the tail makes the phase follow the transconductor's current. Three attempts
+were run as scratch edits with 30 samples each at tt, none of which improved the match:
+
+1. The transconductor at four times the area (W = 80, L = 0.3, same W/L), all schematic: 0.067 dB and
+   0.18 degrees against 0.075 dB and 0.17 degrees. Its larger drain adds capacitance on the tail,
+   which costs back the phase that the smaller threshold sigma saves.
+2. The LO buffer's loads at 5.73 um wide (L = 4.06 um for the same 302 ohm), extracted mixer:
+   0.097 dB and 0.26 degrees against 0.098 dB and 0.27 degrees.
+3. The LO buffer's reference at four and sixteen times the area with longer gates (8/1 and 16/2 um),
+   extracted mixer: 0.13 and 0.17 dB. The longer diode no longer matches the tails' 0.5 um, so the LO
+   buffer's current fell and the channel gain with it.
+
+The cells therefore stay as drawn. The pair meets 30 dB at three sigma at both corners, with the
+transconductors taking most of it, as the plan estimated.

@@ -225,3 +225,79 @@ Cases from a second review of the plan
      - The datasheet's wait is 1 us after the supply passes 90%, held by a row at every corner. The
        slowest start-up over the corners and the crossings is 0.38 us (ss, -40 C, 1.62 V).
      - the row startup_wait, and the poweron bench, which raises CAL_EN 1 us after supply good
+
+Review of the quadrature plan
+-----------------------------
+
+The plan's quadrature mode was read against the cells as built, by hand and with the kit's mismatch
+expressions. The entries below are the findings that the cells for two channels answer. The rest of
+that review (the CI time of the second channel, the CAL_EN pulse width, the reset value of q_on and
+the image rejection rows) belongs to the search over two channels and the Q channel on the top level,
+and stays on the list of open items until those are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R22
+     - The mixer's own 1 x 0.15 um reference has about 20 mV of threshold sigma. Two mixers on
+       separate references differ by 0.82 dB and 2.5 degrees (sigma), about 24 dB of image rejection
+       at one sigma.
+     - serious
+     - The two mixers share one reference node (their ibias pins tied, fed twice the current), so
+       only the transconductors' own mismatch separates the channels. An enable opens the
+       transconductor's gate feed with a transmission gate and pulls the gate to vss, and the mixer
+       is redrawn with it.
+     - ``make match``: 30 samples of two drawn LO buffers in quadrature, two drawn mixers and two IF
+       amplifiers on shared references give 0.111 dB and 0.30 degrees of sigma at tt (33.4 dB of
+       image rejection at three sigma) and 0.139 dB and 0.41 degrees at ss_cold (31.3 dB). The
+       mixer's own configuration with the enable (DRC, LVS, extraction, mixer_gain, the planted
+       finger fault).
+   * - R23
+     - The IF amplifier's 1.41 x 1.4 um degeneration resistor has about 2% sigma and gives 0.16 dB of
+       I/Q gain sigma on its own.
+     - serious
+     - The resistor is 5.73 x 9.31 um (600.1 ohm against 600.3 ohm before), and the two IF
+       amplifiers share their tail reference behind an enable built as in the mixer.
+     - ``make match``: two IF amplifiers on one shared reference over 40 samples at tt, 0.035 dB
+       and 0.002 degrees of sigma
+   * - R25
+     - Switching the four 64 um Q outputs at their gates onto gate_p takes 1 to 1.5 pC from the node
+       and starves every block, the LNA included, until the core recovers.
+     - serious
+     - ib_lo_q and ib_dac_q are steered in their drains between the output and a dump to vss, so the
+       mirrors stay saturated and gate_p sees no charge step. On a q_on edge gate_p moved 0.34 mV
+       and the LNA's bias current was within 0.2% after 5 ns (tt and ss_cold, bias deck outside the
+       repository).
+     - the rows startup and startup_wait at every corner, and the planted fault cut_startup_leg. The
+       wait after an IQ_EN change at the top level comes with the Q channel.
+   * - R26
+     - A bit drawn as one device of 2^k fingers draws one mismatch on its total width, so its
+       current sigma is 4.49 times a unit's for 32 fingers, not sqrt(32) = 5.66.
+     - minor
+     - Each bit is one device of 2^k fingers of the 1 x 4 um unit, which halves the whole-circuit
+       runs' DAC instances. The datasheet says that the simulated DAC mismatch is about 20% lower
+       than with separate units.
+     - ``make match-dac``: one unit against one 32-finger bit over 100 samples at tt, 4.54 against
+       the kit's 4.49. dac_step (row dac_settle), the model's step rows and the planted fault
+       dac_msb_31_units at every corner.
+   * - R28
+     - The DAC drivers' replica has a PMOS mirror with 74 mV of Vds - Vdsat at ss_hot, guarded by no
+       row.
+     - minor
+     - The replica's devices join the headroom figure. The mirror went from W = 16 to 32 um after
+       it read 43 mV at ff, 105 C, 1.62 V, and it now reads 108 mV there.
+     - the rows headroom and headroom_hot_low
+   * - R31
+     - A pull-down on the Q transconductor's gate behind the 20 kohm feed resistor draws about 35 uA
+       from the shared reference, and the I mixer falls from 0.79 to 0.13 mA of tail current.
+     - serious
+     - The enable opens the feed from the shared node before it pulls the gate down (the IF
+       amplifier's tails likewise), and the disabled mixer's reference diode stays on the node.
+     - ``make match``: with the Q channel off, the I mixer's current moves by less than 1e-5 % at
+       tt and ss_cold, and the supply current of the two channels falls from 7.57 to 3.87 mA at tt

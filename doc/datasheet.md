@@ -132,6 +132,12 @@ the comparator's offset drawn at 4 mV sigma, without and with the -65 dBm tone. 
 was 21.6 mV without the tone and 23.9 mV with it, inside the 30 mV limit (dashed). This plot was drawn
 from the same model run as the two-tone test.
 
+Each DAC bit is one device of 2^k fingers of a 1 x 4 um unit. The PDK's models draw one mismatch for
+a whole device, so a simulated bit is about 20% better matched than 2^k separate units would be, and
+the simulated DAC mismatch is lower by about that much. Over 100 samples at tt (`make match-dac` at
+commit 3f05367) the 32-finger bit's current sigma was 4.54 times a unit's, where the kit's expression
+gives 4.49 and separate units would give sqrt(32) = 5.66.
+
 ## Layout
 
 The LNA (146 x 89 um), the LO buffer (53 x 53 um) and the mixer are drawn in Magic.

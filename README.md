@@ -31,6 +31,13 @@ is sized by the drain-current-constrained noise optimisation with finite inducto
 dissertation, Design Techniques for High-Frequency CMOS Integrated Circuits (UC Berkeley 2010),
 Chapter 1, and its off-core coils are retuned on its extracted layout.
 
+The cells are ready for a quadrature pair. Two mixers can share one bias reference, and so can two
+IF amplifiers, each behind an enable that opens its transconductor's or tails' gate feed and pulls the
+gate to vss. The bias cell has switched outputs for a second LO buffer and a second DAC, steered in
+their drains so that switching them leaves the other currents alone. The top level still has one
+channel, with these enables on and the second outputs off. `make match` measures how closely two
+channels built from these cells match (design notes, Cells for two channels).
+
 The LNA, the LO buffer and the mixer are drawn in Magic. Every whole-circuit bench runs them as
 their extracted netlists, with each device's parallel fingers folded back into one instance and
 every wiring capacitor kept. The IF amplifier, bias, comparator and DAC are simulated from their
@@ -136,6 +143,8 @@ line of `SIGNOFF OPEN` means that everything that failed is on the list in `sign
 | `make corners` | runs the short benches and the whole circuit at every corner, without mismatch |
 | `make crossings` | runs the shortest bench of each block at the crossings of the supply, temperature and process ranges (doc/crossings.md) |
 | `make mc` | runs the offset search over the fixed-seed mismatch samples |
+| `make match` | runs the I/Q matching benches (two LO buffers in quadrature, two mixers and two IF amplifiers on shared references) over 30 mismatch samples at tt and ss_cold, the IF amplifier pair over 40 at tt and the Q channel switched off, and prints the spread and the image rejection at three sigma |
+| `make match-dac` | runs one DAC unit against one 32-finger bit over 100 mismatch samples and compares their match with the PDK's expression |
 | `make cal` | runs the start-up search from a supply ramp and from the operating point, at typical |
 | `make twice` | runs two CAL_EN edges without reset in the whole circuit, at typical |
 | `make sar` | runs the search's own testbench, its reset test and its bench around a real-number model in Icarus |

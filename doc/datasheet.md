@@ -22,7 +22,7 @@ over -40 to 105 C.
 
 The gate, source and drain coils of the LNA (Lg = 6.1 nH, Ls = 0.7 nH, Ld = 2.05 nH, each with a Q
 of 10 at 2.44 GHz) are outside the drawn core. Every figure below whose text names no other run
-comes from one run of `.ci/run` (`make test`) on a clean clone of commit 35a1877 on 22 December
+comes from one run of `.ci/run` (`make test`) on a clean clone of commit c2ecc41 on 22 December
 2026. The LNA, LO buffer and mixer were simulated as their extracted layouts and the IF amplifier,
 bias, comparator and DAC as schematics. Figures marked "model" come from the real-number model,
 whose parameters that same run measured on the transistors at each corner.
@@ -68,16 +68,16 @@ has them.
 |---|---|---|---|---|---|
 | LNA noise figure at 2.44 GHz | 1.94 | 2.78 | 3.79 | dB | extracted core, .noise estimate |
 | S11, 2.40 to 2.48 GHz | | -13.1 | -11.4 | dB | extracted core |
-| Conversion gain, RF pin to IF | 37.7 | 38.0 | 38.1 | dB | extracted core |
-| IF offset after calibration, magnitude | | | 6.9 | mV | extracted core, 19 mismatch runs |
-| IF offset before calibration, ten samples at tt | -74.6 | | 22.3 | mV | extracted core |
+| Conversion gain, RF pin to IF | 37.8 | 38.0 | 38.0 | dB | extracted core |
+| IF offset after calibration, magnitude | | | 15.0 | mV | extracted core, 19 mismatch runs |
+| IF offset before calibration, ten samples at tt | -17.2 | | 21.3 | mV | extracted core |
 | Calibration time, CAL_EN edge to CAL_DONE | | 0.851 | 0.851 | us | extracted core |
-| Supply power while receiving | | 11.9 | | mW | extracted core |
-| Input third-order intercept | -20.0 | -17.5 | -17.3 | dBm | model |
-| DAC span, half range at the IF output | 123 | 159 | 191 | mV | extracted core |
+| Supply power while receiving | | 12.0 | | mW | extracted core |
+| Input third-order intercept | -20.0 | -17.5 | -17.2 | dBm | model |
+| DAC span, half range at the IF output | 127 | 159 | 195 | mV | extracted core |
 | DAC step | 3.9 | 5.0 | 6.0 | mV | extracted core |
-| DAC settling within 1 mV after a code step | 3.4 | 3.7 | 5.4 | ns | schematic |
-| Bias start-up from a supply ramp | 0.17 | 0.22 | 0.38 | us | schematic |
+| DAC settling within 1 mV after a code step | 3.1 | 3.6 | 5.1 | ns | schematic |
+| Bias start-up from a supply ramp | 0.23 | 0.30 | 0.47 | us | schematic |
 | Comparator input offset sigma | | 3.04 | | mV | schematic, 26 samples |
 
 The bias holds the drops across its poly resistors, not the currents, so the LNA's drain current
@@ -86,9 +86,9 @@ moves with the corner. Its gain and match move little.
 | Corner | LNA drain current (mA) | Noise figure (dB) | Conversion gain (dB) |
 |---|---|---|---|
 | tt | 2.45 | 2.78 | 38.0 |
-| ss, 1.62 V, -40 C | 1.68 | 2.73 | 37.9 |
-| ss, 1.62 V, 105 C | 2.66 | 3.79 | 38.1 |
-| ff, 1.98 V, -40 C | 2.38 | 1.94 | 37.7 |
+| ss, 1.62 V, -40 C | 1.68 | 2.73 | 37.8 |
+| ss, 1.62 V, 105 C | 2.66 | 3.79 | 38.0 |
+| ff, 1.98 V, -40 C | 2.38 | 1.94 | 37.8 |
 
 ![Noise figure and conversion gain at the corners](corners.png)
 

@@ -75,7 +75,7 @@ has them.
 | Supply power while receiving | | 12.0 | | mW | extracted core |
 | Input third-order intercept | -20.0 | -17.5 | -17.2 | dBm | model |
 | DAC span, half range at the IF output | 127 | 159 | 195 | mV | extracted core |
-| DAC step | 3.9 | 5.0 | 6.0 | mV | extracted core |
+| DAC step | 4.0 | 5.0 | 6.2 | mV | extracted core |
 | DAC settling within 1 mV after a code step | 3.1 | 3.6 | 5.1 | ns | schematic |
 | Bias start-up from a supply ramp | 0.23 | 0.30 | 0.47 | us | schematic |
 | Comparator input offset sigma | | 3.04 | | mV | schematic, 26 samples |

@@ -342,6 +342,16 @@ largest step 1.155 on the model at ss_cold, inside the 0.5 to 1.5 rows. The caus
 kit's expression and not simulated on its own. One cal run at tt took 123 CPU seconds with the
 compacted DAC against 211 s before (this machine, shared with other runs at the time).
 
+**The worst offset after calibration rose from 6.9 to 15.0 mV.** In the clean-clone CI run at
+c2ecc41 the cal bench's tt sample 5 ended at 14.97 mV. Its IF record shows the search's trial levels
+at 85.7, 45.1, 24.9, 14.8 and 9.7 mV, each step half the last, and the comparator called 9.7 mV below
+zero and 14.8 mV above it. Its threshold in that sample therefore lies 9.7 to 14.8 mV off, about 3.5
+sigma of the comparator's 3.04 mV, and the DAC and the search did what they should. The mismatch draws
+moved because the compacted DAC changed the order of the instances that the seeds are assigned to. A
+cal run without mismatch gave 2.71 mV before the cells for two channels (41cb09e) and 2.64 mV after
+(c2ecc41), so the circuit's own residual did not move. The row keeps 15 mV of margin, and the
+residual budget of the plan (23 mV) takes three sigma of the comparator, which this sample exceeds.
+
 **The I/Q pair's gain match is set by the mixers' transconductors.** `make match` at commit c7a7d13
 (two drawn LO buffers in quadrature, two drawn mixers on one shared reference, two IF amplifiers on
 one shared reference, 30 samples) gave a gain ratio sigma of 0.111 dB and a phase sigma of 0.30

@@ -101,7 +101,7 @@ near 20 MHz. It was measured on the extracted core at tt with the DAC at mid cod
 from eight tones of -60 dBm each, 0.25 to 10 MHz above the LO, in one 4.1 us transient. The largest
 output at a frequency without a tone was 67 dB under the weakest tone, and a product of that size
 would move a point by less than 0.01 dB. The dashed line is the specification's 30 dB limit.
-This plot was drawn by `make datasheet` at commit 35a1877.
+This plot was drawn by `make datasheet` at commit b3c5ac9.
 
 ![Two-tone test on the model at typical](two_tone.png)
 
@@ -109,7 +109,7 @@ The input intercept is a model figure. The model applies each block's third-orde
 measured on the transistors at the same corner, to two equal tones 1 and 2.2 MHz above the LO from
 -60 to -20 dBm each, with its noise off. The lines are fitted to the levels at least 25 dB below the
 intercept, and both third-order products meet the fundamental at -17.5 dBm at tt. This plot was drawn
-by `make datasheet` at commit 35a1877, whose model run at tt gave the same figures as the CI run.
+by `make datasheet` at commit b3c5ac9, whose model run at tt gave the same figures as the CI run.
 
 ## Calibration
 
@@ -149,5 +149,6 @@ The LNA (146 x 89 um), the LO buffer (53 x 53 um) and the mixer are drawn in Mag
 The plots are drawn by scripts/datasheet_plots.py, and the layout pictures by scripts/layout_png.py
 (`make datasheet` and `make layout-plots`). `make datasheet` runs the benches behind the plots at
 every corner, except the gain over IF frequency, which it runs at typical only because its transient
-of the whole chain takes about 6 CPU minutes. Every plot here was drawn by `make datasheet` at commit 35a1877 (12
-minutes on 8 cores), whose runs gave the same row figures as the CI run.
+of the whole chain takes about 6 CPU minutes. Every plot here was drawn by `make datasheet` at commit b3c5ac9 (its
+benches took about 10 minutes on 8 cores, and the plot step was run again by hand after Matplotlib
+was installed), whose runs gave the same row figures as the CI run at c2ecc41.

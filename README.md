@@ -122,10 +122,11 @@ one device of 2^k fingers. The three drawn cells pass
 their own configurations (DRC in KLayout's deck and Magic's full rules, LVS, extraction and one row
 each). The crossings of the operating ranges are in doc/crossings.md, the review's findings in
 doc/design_review.rst and the failures met on the way in doc/design_notes.md. `make core`, `make typ`,
-`make cal`, `make corners`, `make model`, `make mc` and `make datasheet` were last run at commit
-35a1877, before the cells for two channels, on 8 cores (30, 243, 412, 306, 192, 534 and 728 s of wall
-time), and were not run again since. `make match` and `make match-dac` were run at commits c7a7d13
-and 3f05367, and their figures are in the design notes and the datasheet. The datasheet,
+`make cal`, `make corners`, `make model` and `make mc` were last run at commit 35a1877, before the
+cells for two channels, on 8 cores (30, 243, 412, 306, 192 and 534 s of wall time), and were not run
+again since. `make datasheet` was run at commit b3c5ac9, and its row figures were the same as the CI
+run's. `make match` and `make match-dac` were run at commits 3caebc1 and 3f05367, and their figures
+are in the design notes and the datasheet. The datasheet,
 doc/datasheet.md, gives the figures as a user guide, with its plots.
 
 ## Commands

@@ -352,7 +352,7 @@ cal run without mismatch gave 2.71 mV before the cells for two channels (41cb09e
 (c2ecc41), so the circuit's own residual did not move. The row keeps 15 mV of margin, and the
 residual budget of the plan (23 mV) takes three sigma of the comparator, which this sample exceeds.
 
-**The I/Q pair's gain match is set by the mixers' transconductors.** `make match` at commit c7a7d13
+**The I/Q pair's gain match is set by the mixers' transconductors.** `make match` at commit 3caebc1
 (two drawn LO buffers in quadrature, two drawn mixers on one shared reference, two IF amplifiers on
 one shared reference, 30 samples) gave a gain ratio sigma of 0.111 dB and a phase sigma of 0.30
 degrees at tt, and 0.139 dB and 0.41 degrees at ss_cold. That is 33.4 and 31.3 dB of image rejection

@@ -116,17 +116,17 @@ The LNA draws 2.45 mA at typical, 1.68 mA at ss_cold, 2.66 mA at ss_hot and 2.38
 because the bias holds the drops across its poly resistors, not the current. Four planted faults are
 caught: a cut start-up leg (startup), a DAC MSB of 31 fingers (dac_steps_low, while model_gain
 passes), a search that ignores an enable during a search (logic_bench) and a switch finger of the
-mixer on the wrong LO phase (LVS of signoff/mixer.toml). The same run printed 182 CPU seconds for one
-frontend run, 121 for one cal run and 288 for one poweron run at typical, since each DAC bit is now
-one device of 2^k fingers. The three drawn cells pass
-their own configurations (DRC in KLayout's deck and Magic's full rules, LVS, extraction and one row
-each). The crossings of the operating ranges are in doc/crossings.md, the review's findings in
-doc/design_review.rst and the failures met on the way in doc/design_notes.md. `make core`, `make typ`,
-`make cal`, `make corners`, `make model` and `make mc` were last run at commit 35a1877, before the
-cells for two channels, on 8 cores (30, 243, 412, 306, 192 and 534 s of wall time), and were not run
-again since. `make datasheet` was run at commit b3c5ac9, and its row figures were the same as the CI
-run's. `make match` and `make match-dac` were run at commits 3caebc1 and 3f05367, and their figures
-are in the design notes and the datasheet. The datasheet,
+mixer on the wrong LO phase (LVS of signoff/mixer.toml). The same run printed 182 CPU seconds for
+one frontend run, 121 for one cal run and 288 for one poweron run at typical, since each DAC bit is
+now one device of 2^k fingers. The three drawn cells pass their own configurations (DRC in KLayout's
+deck and Magic's full rules, LVS, extraction and one row each). The crossings of the operating
+ranges are in doc/crossings.md, the review's findings in doc/design_review.rst and the failures met
+on the way in doc/design_notes.md. `make core`, `make typ`, `make cal`, `make corners`, `make model`
+and `make mc` were last run at commit 35a1877, before the cells for two channels, on 8 cores (30,
+243, 412, 306, 192 and 534 s of wall time), and were not run again since. `make datasheet` was run
+at commit b3c5ac9 (its plot step again by hand after Matplotlib was installed), and its row figures
+were the same as the CI run's. `make match` and `make match-dac` were run at commits 3caebc1 and
+3f05367, and their figures are in the design notes and the datasheet. The datasheet,
 doc/datasheet.md, gives the figures as a user guide, with its plots.
 
 ## Commands

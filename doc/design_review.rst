@@ -291,7 +291,8 @@ and stays on the list of open items until those are built.
        row.
      - minor
      - The replica's devices join the headroom figure. The mirror went from W = 16 to 32 um after
-       it read 43 mV at ff, 105 C, 1.62 V, and it now reads 108 mV there.
+       it read 43 mV at ff, 105 C, 1.62 V, and to 64 um after it read 52 mV at ss, 105 C, 1.62 V
+       with low resistors. It now reads 155 and 80 mV at those crossings.
      - the rows headroom and headroom_hot_low
    * - R31
      - A pull-down on the Q transconductor's gate behind the 20 kohm feed resistor draws about 35 uA

@@ -669,19 +669,19 @@ N -1220 -540 -1160 -540 {lab=vss}
 N -1160 -540 -1020 -540 {lab=vss}
 N -1020 -540 -880 -540 {lab=vss}
 N -880 -540 0 -540 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -1140 -1200 0 1 {name=M5 W=32 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -1140 -1200 0 1 {name=M5 W=64 L=2 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -1160 -1200 0 0 {name=l201 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -1040 -1200 0 0 {name=M6 W=32 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -1040 -1200 0 0 {name=M6 W=64 L=2 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -1020 -1200 0 1 {name=l202 lab=vdd}
-T {mirror, W=32 keeps M6 108 mV past Vdsat
-at ff, 105 C, 1.62 V with low resistors,
-where W=16 left 43 mV} -980 -1260 0 0 0.15 0.15 {}
+T {mirror, W=64 keeps M6 past Vdsat at ss
+and ff, 105 C, 1.62 V with low resistors,
+where W=16 left 43 mV and W=32 52 mV} -980 -1260 0 0 0.15 0.15 {}
 N -1160 -1230 -1160 -1300 {lab=vdd}
 N -1020 -1230 -1020 -1300 {lab=vdd}
 N -1120 -1200 -1090 -1200 {lab=mirror}

@@ -332,7 +332,10 @@ magnitudes with the sign of Vdsat, so a device that conducts backwards still rea
 **The drivers' replica mirror had 43 mV of margin at ff, 105 C, 1.62 V.** With the replica in the
 headroom figure (R28), M6 (W = 16) read 43.1 mV at that crossing and 60.0 mV at ss_hot. Its Vds is the
 supply less the drive level, which the replica must hold, so M5 and M6 went to W = 32 (nf = 4) at the
-same length, which lowers Vdsat from 0.300 to 0.220 V and gives 108.4 mV at the crossing.
+same length, which lowers Vdsat from 0.300 to 0.220 V and gives 108.4 mV at the crossing. \`make
+crossings\` then found 51.8 mV on M6 at ss, 105 C, 1.62 V with low resistors, the least margin of the
+receiver there, so M5 and M6 went to W = 64 (nf = 8), which gives 79.6 mV at that crossing, 155 mV at
+ff, 105 C, 1.62 V, and leaves dac_step's settling at 3.0 to 5.0 ns over the corners.
 
 **The compacted DAC's steps spread more at the process corners.** The kit scales a corner's threshold
 shift by (0.035 x 7/W + 0.965) on a device's total width, so a 1 um LSB moves about 1.21 times the base

@@ -69,8 +69,8 @@ CAL_EN edge. Each further CAL_EN rising edge clears CAL_DONE and searches again.
 
 ## Results
 
-The figures below come from `.ci/run` (which runs `make test`) on a clean clone of commit c2ecc41,
-run on 22 December 2026 with an empty HOME. It passed in 21 minutes of wall time on 8 cores, and
+The figures below come from `.ci/run` (which runs `make test`) on a clean clone of commit 36522f2,
+run on 22 December 2026 with an empty HOME. It passed in 20 minutes of wall time on 8 cores, and
 `signoff run signoff/panif.toml` ended SIGNOFF PASS, with the stretch row iip3 printed as missed.
 The LNA, LO buffer and mixer are simulated as their extracted layouts and the other cells as
 schematics, so every figure of the receiver is marked "extracted core". signoff's own report says
@@ -85,13 +85,13 @@ figure is a .noise estimate.
 | S11, 2.40 to 2.48 GHz (s11) | at most -8 dB | -13.1 dB | -11.4 dB (ss_cold) | extracted core | met |
 | Conversion gain, RF pin to IF (conv_gain) | at least 30 dB | 38.0 dB | 37.8 dB (ss_cold) | extracted core | met |
 | IF offset after calibration (offset, offset_mc) | at most 30 mV | 1.02 to 14.97 mV (10 samples) | 14.97 mV (tt, sample 5) | extracted core | met |
-| IF offset before calibration (printed) | none | -17.2 to 21.3 mV (10 samples) | | extracted core | printed |
+| IF offset before calibration (printed) | none | -17.2 to 21.2 mV (10 samples) | | extracted core | printed |
 | Calibration time (cal_time) | at most 1.5 us | 0.851 us | 0.851 us | extracted core | met |
 | Supply power (power) | at most 23 mW | 12.0 mW | typical only | extracted core | met |
-| Offset after a power-up record (function_typ) | at most 30 mV | 2.69 mV | typical only | extracted core | met |
+| Offset after a power-up record (function_typ) | at most 30 mV | 2.67 mV | typical only | extracted core | met |
 | Model against transistors (model_gain) | at most 1 dB | 0.11 dB | 0.21 dB (ss_cold) | model and extracted core | met |
 | LNA stability, least mu to 30 GHz (lna_stability) | at least 1 | 1.003 | 1.002 (ss_hot) | extracted core | met |
-| Bias start-up (startup) | at most 5 us | 0.301 us | 0.469 us (ss_cold) | schematic | met |
+| Bias start-up (startup) | at most 5 us | 0.299 us | 0.470 us (ss_cold) | schematic | met |
 | Logic bench, reset test, routing (logic_bench, logic_reset, logic_route) | 0 | 0, 0, 0 | | RTL, routed layout | met |
 | Setup and hold slack at the slow and fast corners (logic_setup, logic_hold) | at least 0 | 22.57 ns, 0.188 ns | | routed layout | met |
 | Noise figure stretch (nf_typ) | at most 3.5 dB | 2.78 dB | typical only | extracted core, .noise | met |
@@ -101,23 +101,23 @@ The project adds rows of its own, which CI holds in the same way.
 
 | Row | Limit | Typical | Worst case |
 |---|---|---|---|
-| Least Vds - Vdsat, DAC at code 0 and 63 and over LO cycles (headroom) | at least 50 mV | 141 mV | 103 mV (ss_cold) |
-| The same at ff, 105 C, 1.62 V with low resistors (headroom_hot_low) | at least 50 mV | | 108 mV |
+| Least Vds - Vdsat, DAC at code 0 and 63 and over LO cycles (headroom) | at least 50 mV | 143 mV | 104 mV (ss_cold) |
+| The same at ff, 105 C, 1.62 V with low resistors (headroom_hot_low) | at least 50 mV | | 155 mV |
 | Half the DAC's span (dac_span) | at least 108 mV | 158.6 mV | 127.2 mV (ss_cold) |
-| Bias start-up against the 1 us wait before CAL_EN (startup_wait) | at most 1 us | 0.301 us | 0.469 us (ss_cold) |
-| Offset after calibration with a -65 dBm tone during the search (offset_tone) | at most 30 mV | 2.74 mV | typical only |
+| Bias start-up against the 1 us wait before CAL_EN (startup_wait) | at most 1 us | 0.299 us | 0.470 us (ss_cold) |
+| Offset after calibration with a -65 dBm tone during the search (offset_tone) | at most 30 mV | 2.77 mV | typical only |
 | Comparator offset sigma (comparator_sigma) | at most 4 mV | 3.04 mV (26 samples) | typical only |
 | Largest residual over 10,000 drawn offsets on the model (convergence) | at most 30 mV | 21.6 mV | 22.4 mV (ss_hot) |
 | The same with a -65 dBm tone of random phase (convergence_tone) | at most 30 mV | 23.9 mV | 23.9 mV (tt) |
 | Least and largest DAC step over 64 codes (dac_steps_low, dac_steps_high) | 0.5 to 1.5 of the mean | 0.998, 1.001 | 0.860 (ff_cold), 1.155 (ss_cold) |
-| DAC settling within 1 mV after every code step (dac_settle) | at most 62.5 ns | 3.6 ns | 5.1 ns (ss_cold) |
+| DAC settling within 1 mV after every code step (dac_settle) | at most 62.5 ns | 3.5 ns | 5.0 ns (ss_cold) |
 
 The LNA draws 2.45 mA at typical, 1.68 mA at ss_cold, 2.66 mA at ss_hot and 2.38 mA at ff_cold,
 because the bias holds the drops across its poly resistors, not the current. Four planted faults are
 caught: a cut start-up leg (startup), a DAC MSB of 31 fingers (dac_steps_low, while model_gain
 passes), a search that ignores an enable during a search (logic_bench) and a switch finger of the
-mixer on the wrong LO phase (LVS of signoff/mixer.toml). The same run printed 182 CPU seconds for
-one frontend run, 121 for one cal run and 288 for one poweron run at typical, since each DAC bit is
+mixer on the wrong LO phase (LVS of signoff/mixer.toml). The same run printed 175 CPU seconds for
+one frontend run, 119 for one cal run and 270 for one poweron run at typical, since each DAC bit is
 now one device of 2^k fingers. The three drawn cells pass their own configurations (DRC in KLayout's
 deck and Magic's full rules, LVS, extraction and one row each). The crossings of the operating
 ranges are in doc/crossings.md, the review's findings in doc/design_review.rst and the failures met
@@ -125,9 +125,10 @@ on the way in doc/design_notes.md. `make core`, `make typ`, `make cal`, `make co
 and `make mc` were last run at commit 35a1877, before the cells for two channels, on 8 cores (30,
 243, 412, 306, 192 and 534 s of wall time), and were not run again since. `make datasheet` was run
 at commit b3c5ac9 (its plot step again by hand after Matplotlib was installed), and its row figures
-were the same as the CI run's. `make match` and `make match-dac` were run at commits 3caebc1 and
-3f05367, and their figures are in the design notes and the datasheet. The datasheet,
-doc/datasheet.md, gives the figures as a user guide, with its plots.
+were the same as those of the CI run at c2ecc41, the commit before the replica mirror's last resize
+and the crossings. `make match` and `make match-dac` were run at commits 3caebc1 and 3f05367, and
+their figures are in the design notes and the datasheet. The datasheet, doc/datasheet.md, gives the
+figures as a user guide, with its plots.
 
 ## Commands
 

@@ -22,7 +22,7 @@ over -40 to 105 C.
 
 The gate, source and drain coils of the LNA (Lg = 6.1 nH, Ls = 0.7 nH, Ld = 2.05 nH, each with a Q
 of 10 at 2.44 GHz) are outside the drawn core. Every figure below whose text names no other run
-comes from one run of `.ci/run` (`make test`) on a clean clone of commit c2ecc41 on 22 December
+comes from one run of `.ci/run` (`make test`) on a clean clone of commit 36522f2 on 22 December
 2026. The LNA, LO buffer and mixer were simulated as their extracted layouts and the IF amplifier,
 bias, comparator and DAC as schematics. Figures marked "model" come from the real-number model,
 whose parameters that same run measured on the transistors at each corner.
@@ -70,13 +70,13 @@ has them.
 | S11, 2.40 to 2.48 GHz | | -13.1 | -11.4 | dB | extracted core |
 | Conversion gain, RF pin to IF | 37.8 | 38.0 | 38.0 | dB | extracted core |
 | IF offset after calibration, magnitude | | | 15.0 | mV | extracted core, 19 mismatch runs |
-| IF offset before calibration, ten samples at tt | -17.2 | | 21.3 | mV | extracted core |
+| IF offset before calibration, ten samples at tt | -17.2 | | 21.2 | mV | extracted core |
 | Calibration time, CAL_EN edge to CAL_DONE | | 0.851 | 0.851 | us | extracted core |
 | Supply power while receiving | | 12.0 | | mW | extracted core |
 | Input third-order intercept | -20.0 | -17.5 | -17.2 | dBm | model |
 | DAC span, half range at the IF output | 127 | 159 | 195 | mV | extracted core |
 | DAC step | 4.0 | 5.0 | 6.2 | mV | extracted core |
-| DAC settling within 1 mV after a code step | 3.1 | 3.6 | 5.1 | ns | schematic |
+| DAC settling within 1 mV after a code step | 3.0 | 3.5 | 5.0 | ns | schematic |
 | Bias start-up from a supply ramp | 0.23 | 0.30 | 0.47 | us | schematic |
 | Comparator input offset sigma | | 3.04 | | mV | schematic, 26 samples |
 

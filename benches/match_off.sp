@@ -35,7 +35,7 @@ op
 let mixer_i_both_ua = i(vmix_i) * 1e6
 let mixer_q_both_ua = i(vmix_q) * 1e6
 let supply_both_ma = -i(vsupply) * 1e3
-print mixer_i_both_ua mixer_q_both_ua supply_both_ma
+print mixer_i_both_ua mixer_q_both_ua supply_both_ma > match_off.txt
 
 * Q channel off
 alter vq_on dc = 0
@@ -43,6 +43,6 @@ op
 let mixer_i_alone_ua = i(vmix_i) * 1e6
 let mixer_q_off_ua = i(vmix_q) * 1e6
 let supply_alone_ma = -i(vsupply) * 1e3
-print mixer_i_alone_ua mixer_q_off_ua supply_alone_ma
+print mixer_i_alone_ua mixer_q_off_ua supply_alone_ma >> match_off.txt
 .endc
 .end

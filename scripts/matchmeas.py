@@ -6,10 +6,10 @@ import cmath
 import glob
 import math
 import os
-import re
 import statistics
 import sys
 
+from opmeas import load_settings
 from wrdata import MeasureError, load
 
 # Every sample of a matching run must print these figures
@@ -21,7 +21,6 @@ OFF_FIGURES = ["mixer_i_both_ua", "mixer_i_alone_ua", "mixer_q_off_ua", "supply_
                "supply_alone_ma"]
 
 LEAST_SAMPLES = 3
-LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 def if_pair(path):
@@ -48,31 +47,6 @@ def rejection_db(gain_ratio_db, phase_deg):
     return 10 * math.log10((1 + cross + gain ** 2) / image)
 
 
-def read_figures(path):
-    """The name = number lines of one run's log."""
-    figures = {}
-    with open(path) as handle:
-        for line in handle:
-            match = LINE.match(line)
-            if not match:
-                continue
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise MeasureError(f"{path}: {match.group(1)} is not a number")
-    return figures
-
-
-def run_figures(folder):
-    """Figures of one run folder, from the deck's log and its post script's log."""
-    figures = {}
-    for name in ("run.log", "post.log"):
-        path = os.path.join(folder, name)
-        if os.path.isfile(path):
-            figures.update(read_figures(path))
-    return figures
-
-
 def samples(spec_folder, bench, corner):
     """Each sample's figures of a bench at one corner, in sample order."""
     pattern = os.path.join(spec_folder, bench, f"{corner}_sample_*")
@@ -80,14 +54,7 @@ def samples(spec_folder, bench, corner):
     if len(folders) < LEAST_SAMPLES:
         raise MeasureError(f"{bench} at {corner}: {len(folders)} samples, at least "
                            f"{LEAST_SAMPLES} needed")
-    results = []
-    for folder in folders:
-        figures = run_figures(folder)
-        missing = [name for name in FIGURES[bench] if name not in figures]
-        if missing:
-            raise MeasureError(f"{folder}: no {', '.join(missing)}")
-        results.append(figures)
-    return results
+    return [load_settings(os.path.join(folder, "post.log"), FIGURES[bench]) for folder in folders]
 
 
 def spread(results, gain_name, phase_name):
@@ -111,14 +78,11 @@ def corners_of(spec_folder, bench):
     return sorted(names)
 
 
-def off_summary(folder):
+def off_summary(path):
     """Mixer and supply currents with the Q channel on and off, and the I mixer's change."""
-    figures = run_figures(folder)
-    missing = [name for name in OFF_FIGURES if name not in figures]
-    if missing:
-        raise MeasureError(f"{folder}: no {', '.join(missing)}")
+    figures = load_settings(path, OFF_FIGURES)
     if figures["mixer_i_both_ua"] <= 0:
-        raise MeasureError(f"{folder}: the I mixer draws no current with both channels on")
+        raise MeasureError(f"{path}: the I mixer draws no current with both channels on")
     change = 100 * (figures["mixer_i_alone_ua"] / figures["mixer_i_both_ua"] - 1)
     return {name: figures[name] for name in OFF_FIGURES} | {"mixer_i_change_pct": change}
 
@@ -143,7 +107,8 @@ def report(spec_folder):
         if os.path.isdir(folder):
             found = True
             corner = os.path.basename(folder)
-            for name, value in off_summary(folder).items():
+            figures = load_settings(os.path.join(folder, "post.log"), OFF_FIGURES + ["mixer_i_change_pct"])
+            for name, value in figures.items():
                 lines.append(f"match_off.{corner}.{name} = {value:.6g}")
     if not found:
         raise MeasureError(f"{spec_folder}: no matching run found")
@@ -152,8 +117,9 @@ def report(spec_folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("step", choices=["if", "report"])
-    parser.add_argument("paths", nargs="*", help="match_if.dat, or the spec folders of the runs")
+    parser.add_argument("step", choices=["if", "off", "report"])
+    parser.add_argument("paths", nargs="*",
+                        help="match_if.dat, match_off.txt, or the spec folders of the runs")
     args = parser.parse_args(argv)
 
     try:
@@ -161,6 +127,10 @@ def main(argv=None):
             default = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "match_if.dat")
             path = args.paths[0] if args.paths else default
             lines = [f"{name} = {value:.6g}" for name, value in if_pair(path).items()]
+        elif args.step == "off":
+            default = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "match_off.txt")
+            path = args.paths[0] if args.paths else default
+            lines = [f"{name} = {value:.6g}" for name, value in off_summary(path).items()]
         else:
             if not args.paths:
                 raise MeasureError("report needs the spec folder of a run")

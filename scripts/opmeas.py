@@ -171,7 +171,7 @@ def data_lines(path):
                 yield f"{path}:{line_number}", line
 
 
-LINE = re.compile(r"^(\d+)\s+(v\((\w+)\)|@m\.(\S+)\.(msky130_fd_pr__[np]fet_01v8)\[(\w+)\])\s*=\s*(\S+)$")
+LINE = re.compile(r"^(\d+)\s+(v\((\w+)\)|@m\.(\S+)\.(" + MODEL + "|" + PMOS_MODEL + r")\[(\w+)\])\s*=\s*(\S+)$")
 
 
 def load_headroom(path):

@@ -145,16 +145,18 @@ class OffTest(unittest.TestCase):
     def test_change_of_the_enabled_mixer(self):
         print("Q channel off: the I mixer's current change")
         with tempfile.TemporaryDirectory() as folder:
-            write(folder, "tt/run.log", "mixer_i_both_ua = 800\nmixer_i_alone_ua = 792\n"
-                  "mixer_q_off_ua = 0.001\nsupply_both_ma = 10\nsupply_alone_ma = 6.5\n")
-            summary = matchmeas.off_summary(os.path.join(folder, "tt"))
+            path = write(folder, "match_off.txt", "mixer_i_both_ua = 800\nmixer_i_alone_ua = 792\n"
+                         "mixer_q_off_ua = 0.001\nsupply_both_ma = 10\nsupply_alone_ma = 6.5\n")
+            summary = matchmeas.off_summary(path)
         self.assertAlmostEqual(summary["mixer_i_change_pct"], -1.0, places=9)
 
     def test_missing_figure_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            write(folder, "tt/run.log", "mixer_i_both_ua = 800\n")
+            path = write(folder, "match_off.txt", "mixer_i_both_ua = 800\n")
             with self.assertRaises(MeasureError):
-                matchmeas.off_summary(os.path.join(folder, "tt"))
+                matchmeas.off_summary(path)
+            with self.assertRaises(MeasureError):
+                matchmeas.off_summary(os.path.join(folder, "absent.txt"))
 
 
 if __name__ == "__main__":

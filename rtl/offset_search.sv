@@ -1,14 +1,19 @@
-// Offset search state machine
+// Offset search state machine for the I and Q channels
 
 module offset_search (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cal_en,
-    input  logic       decision,
-    output logic [5:0] code,
-    output logic       cmp_clk,
+    input  logic       iq_en,
+    input  logic       decision_i,
+    input  logic       decision_q,
+    output logic [5:0] code_i,
+    output logic [5:0] code_q,
+    output logic       cmp_clk_i,
+    output logic       cmp_clk_q,
     output logic       cal_done,
-    output logic       lna_on
+    output logic       lna_on,
+    output logic       q_on
 );
 
     localparam logic [5:0] MID_SCALE = 6'b100000;
@@ -17,6 +22,11 @@ module offset_search (
     logic       enable_sync;
     logic       enable_last;
     logic       start;
+    logic       mode_meta;
+    logic       mode_sync;
+    logic       mode_last;
+    logic [2:0] released;
+    logic       mode_change;
     logic       busy;
     logic       finishing;
     logic [1:0] phase;
@@ -41,41 +51,88 @@ module offset_search (
 
     assign start = enable_sync & ~enable_last;
 
+    // Sample iq_en
+    // The three stages have no reset. released counts the clk edges after reset release: from the
+    // second, mode_sync holds a sample taken after release, and from the third, mode_last does too.
+    always_ff @(posedge clk) begin
+        mode_meta <= iq_en;
+        mode_sync <= mode_meta;
+        mode_last <= mode_sync;
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            released <= 3'b000;
+        else
+            released <= {released[1:0], 1'b1};
+
+    // Power the Q channel as the pin asks while RST_N is low and the synchroniser fills
+    // An operating point taken in reset then holds the pin's mode, and release changes nothing
+    // while the pin holds still. From the second clk edge after release, q_on is the synchronised
+    // pin, which is also the mode that the search runs in (a search starts at the third edge at
+    // the earliest).
+    assign q_on = released[1] ? mode_sync : iq_en;
+
+    // Stop on a synchronised mode change
+    // The codes were found for the other mode, so they no longer null the offset.
+    assign mode_change = released[2] & (mode_sync ^ mode_last);
+
     // Mute the LNA while the search runs
     // An RF tone at the input moves the comparator's decisions, and a wrong early bit is never undone.
     assign lna_on = ~busy;
 
-    // Run the search
+    // Run the search on both channels at once
     // Each bit takes four clocks: the trial bit is set at phase 0, the DAC and IF settle
-    // through phases 0 to 2, cmp_clk is high for the whole of phase 3, and the decision is
-    // taken at the clk edge that ends phase 3. That edge also drops cmp_clk, so the comparator
-    // has had one clk period to resolve and its SR latch holds the result across the edge.
+    // through phases 0 to 2, the comparator clocks are high for the whole of phase 3, and the
+    // decisions are taken at the clk edge that ends phase 3. That edge also drops the comparator
+    // clocks, so each comparator has had one clk period to resolve and its SR latch holds the result
+    // across the edge. With the Q channel off, its code stays at mid-scale and its comparator gets
+    // no clock, and the I channel's search is the same clock for clock.
     // Reset release is not synchronised. Start stays low in the first clock after release, so a
-    // release close to a clk edge cannot start a search or move the code.
+    // release close to a clk edge cannot start a search or move the codes.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            code      <= MID_SCALE;
+            code_i    <= MID_SCALE;
+            code_q    <= MID_SCALE;
             trial     <= MID_SCALE;
             phase     <= 2'd0;
             busy      <= 1'b0;
             finishing <= 1'b0;
-            cmp_clk   <= 1'b0;
+            cmp_clk_i <= 1'b0;
+            cmp_clk_q <= 1'b0;
             cal_done  <= 1'b0;
         end else if (start) begin
-            code      <= MID_SCALE;
+            code_i    <= MID_SCALE;
+            code_q    <= MID_SCALE;
             trial     <= MID_SCALE;
             phase     <= 2'd0;
             busy      <= 1'b1;
             finishing <= 1'b0;
-            cmp_clk   <= 1'b0;
+            cmp_clk_i <= 1'b0;
+            cmp_clk_q <= 1'b0;
+            cal_done  <= 1'b0;
+        end else if (mode_change) begin
+            // Stop the search and return a channel that is now off to mid-scale
+            // The I code holds where it was; only a new CAL_EN edge calibrates it for the new mode.
+            if (!mode_sync)
+                code_q <= MID_SCALE;
+            trial     <= MID_SCALE;
+            phase     <= 2'd0;
+            busy      <= 1'b0;
+            finishing <= 1'b0;
+            cmp_clk_i <= 1'b0;
+            cmp_clk_q <= 1'b0;
             cal_done  <= 1'b0;
         end else if (busy) begin
-            phase   <= phase + 2'd1;
-            cmp_clk <= phase == 2'd2;
+            phase     <= phase + 2'd1;
+            cmp_clk_i <= phase == 2'd2;
+            cmp_clk_q <= phase == 2'd2 && mode_sync;
 
             // Keep or clear the trial bit and set the next one
             if (phase == 2'd3) begin
-                code  <= (decision ? code : code & ~trial) | (trial >> 1);
+                code_i <= (decision_i ? code_i : code_i & ~trial) | (trial >> 1);
+                if (mode_sync)
+                    code_q <= (decision_q ? code_q : code_q & ~trial) | (trial >> 1);
                 trial <= trial >> 1;
                 if (trial[0]) begin
                     busy      <= 1'b0;

@@ -2,7 +2,8 @@
 
     // This file is included in the body of a testbench module, which must define the tasks
     // check(condition, message), expect_search(name, verbose) and forget_strobes(). The module's
-    // comparator model must drive decision and count strobes at every cmp_clk rise.
+    // comparator models must drive decision_i and decision_q, count strobes and strobes_q at every
+    // cmp_clk_i and cmp_clk_q rise, and judge a search in the mode that q_on gives.
 
     // Search timing
     localparam real CLOCK_PERIOD = 31.25;
@@ -13,27 +14,39 @@
     logic       clk = 1'b0;
     logic       rst_n;
     logic       cal_en = 1'b0;
-    logic       decision = 1'b0;
-    logic [5:0] code;
-    logic       cmp_clk;
+    logic       iq_en = 1'b0;
+    logic       decision_i = 1'b0;
+    logic       decision_q = 1'b0;
+    logic [5:0] code_i;
+    logic [5:0] code_q;
+    logic       cmp_clk_i;
+    logic       cmp_clk_q;
     logic       cal_done;
     logic       lna_on;
+    logic       q_on;
 
     real offset_mv = 0.0;
+    real offset_q_mv = 0.0;
     real enable_time = 0.0;
     real done_time = 0.0;
     int  done_rises = 0;
     int  strobes = 0;
+    int  strobes_q = 0;
 
     offset_search dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .cal_en  (cal_en),
-        .decision(decision),
-        .code    (code),
-        .cmp_clk (cmp_clk),
-        .cal_done(cal_done),
-        .lna_on  (lna_on)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .cal_en    (cal_en),
+        .iq_en     (iq_en),
+        .decision_i(decision_i),
+        .decision_q(decision_q),
+        .code_i    (code_i),
+        .code_q    (code_q),
+        .cmp_clk_i (cmp_clk_i),
+        .cmp_clk_q (cmp_clk_q),
+        .cal_done  (cal_done),
+        .lna_on    (lna_on),
+        .q_on      (q_on)
     );
 
     always #(CLOCK_PERIOD / 2) clk = ~clk;
@@ -59,8 +72,10 @@
 
     // Check the outputs of a search that has not started
     task automatic check_idle(input string when);
-        check(code === MID_SCALE && cal_done === 1'b0 && cmp_clk === 1'b0 && lna_on === 1'b1,
-              $sformatf("outputs %s: code %b, cal_done %b, cmp_clk %b, lna_on %b", when, code, cal_done, cmp_clk, lna_on));
+        check(code_i === MID_SCALE && code_q === MID_SCALE && cal_done === 1'b0 && cmp_clk_i === 1'b0 &&
+              cmp_clk_q === 1'b0 && lna_on === 1'b1 && q_on === iq_en,
+              $sformatf("outputs %s: codes %b %b, cal_done %b, cmp_clk %b %b, lna_on %b, q_on %b with iq_en %b", when,
+                        code_i, code_q, cal_done, cmp_clk_i, cmp_clk_q, lna_on, q_on, iq_en));
     endtask
 
     // Raise cal_en a given time after a clk rising edge
@@ -85,6 +100,15 @@
         drop_enable();
         offset_mv = offset;
         raise_enable(delay_ns);
+    endtask
+
+    // Search for an offset on each channel and check the result
+    task automatic search_offset_iq(input real offset_i, input real offset_q, input real delay_ns, input string name,
+                                    input bit verbose);
+        drop_enable();
+        offset_q_mv = offset_q;
+        start_search(offset_i, delay_ns);
+        expect_search(name, verbose);
     endtask
 
     // Search for one offset and check the result
@@ -141,9 +165,9 @@
         #1;
         check_idle("in reset");
         #49 rst_n = 1'b1;
-        strobes_before = strobes;
+        strobes_before = strobes + strobes_q;
         repeat (40) @(posedge clk);
-        check(strobes == strobes_before, "a search ran after reset without a new CAL_EN edge");
+        check(strobes + strobes_q == strobes_before, "a search ran after reset without a new CAL_EN edge");
         check_idle("after reset");
         search_offset(offset_mv, 5.0, "after reset", 1'b1);
     endtask
@@ -167,4 +191,150 @@
         $display("offsets at and beyond the span");
         foreach (offsets[index])
             search_offset(offsets[index], 25.0, $sformatf("offset %0.1f mV", offsets[index]), 1'b1);
+    endtask
+
+    // Change IQ_EN a given time after a clk rising edge and check what follows
+    // q_on follows at the second clk edge, once the pin has passed the synchroniser, and at the
+    // third CAL_DONE falls, a running search stops and a channel that is now off returns to
+    // mid-scale. The I code holds. Neither comparator is clocked for the next 40 clocks.
+    task automatic change_mode(input bit mode, input real delay_ns, input string name);
+        automatic logic [5:0] code_before = code_i;
+        automatic int   strobes_before;
+        automatic int   done_before;
+
+        @(posedge clk);
+        #(delay_ns);
+        iq_en = mode;
+        @(posedge clk);
+        #1;
+        check(q_on === !mode, $sformatf("%s: q_on %b one clk edge after IQ_EN went %b", name, q_on, mode));
+        @(posedge clk);
+        #1;
+        check(q_on === mode, $sformatf("%s: q_on %b two clk edges after IQ_EN went %b", name, q_on, mode));
+        @(posedge clk);
+        #1;
+        check(cal_done === 1'b0, $sformatf("%s: cal_done %b three clk edges after IQ_EN changed", name, cal_done));
+        check(lna_on === 1'b1, $sformatf("%s: lna_on %b, the search did not stop", name, lna_on));
+        check(code_q === MID_SCALE || mode, $sformatf("%s: Q code %b with the Q channel off", name, code_q));
+        strobes_before = strobes + strobes_q;
+        done_before = done_rises;
+        code_before = code_i;
+        repeat (40) @(posedge clk);
+        check(strobes + strobes_q == strobes_before, $sformatf("%s: a comparator was clocked after the change", name));
+        check(done_rises == done_before && cal_done === 1'b0, $sformatf("%s: cal_done rose after the change", name));
+        check(code_i === code_before, $sformatf("%s: I code moved from %b to %b after the change", name, code_before, code_i));
+        check(code_q === MID_SCALE || mode, $sformatf("%s: Q code %b with the Q channel off", name, code_q));
+    endtask
+
+    // Change IQ_EN before, during and after searches, in both directions
+    // CAL_EN stays high through each change, so only the next rising edge starts a search.
+    task automatic mode_changes(input real offset_i, input real offset_q);
+        $display("IQ_EN changed before, during and after searches");
+        iq_en = 1'b0;
+        search_offset_iq(offset_i, offset_q, 9.0, "I alone before the changes", 1'b1);
+
+        // After a search in each direction, then a search in the new mode
+        change_mode(1'b1, 4.0, "IQ_EN raised after a search");
+        search_offset_iq(offset_q, offset_i, 17.0, "both channels after the change", 1'b1);
+        change_mode(1'b0, 22.0, "IQ_EN dropped after a search");
+        search_offset_iq(offset_i, offset_q, 2.0, "I alone after the change", 1'b1);
+
+        // During a search in each direction
+        start_search(offset_i, 6.0);
+        repeat (13) @(posedge clk);
+        change_mode(1'b1, 11.0, "IQ_EN raised during a search");
+        search_offset_iq(offset_i, offset_q, 28.0, "both channels after a stopped search", 1'b1);
+        start_search(offset_q, 30.0);
+        repeat (18) @(posedge clk);
+        change_mode(1'b0, 15.0, "IQ_EN dropped during a search");
+
+        // Before a search: the change goes in while CAL_EN is low
+        drop_enable();
+        change_mode(1'b1, 0.5, "IQ_EN raised before a search");
+        search_offset_iq(-offset_i, -offset_q, 13.0, "both channels, searched after the change", 1'b1);
+        drop_enable();
+        change_mode(1'b0, 29.0, "IQ_EN dropped before a search");
+        search_offset_iq(-offset_q, offset_i, 8.0, "I alone, searched after the change", 1'b1);
+    endtask
+
+    // Pulse CAL_EN for a given time, a given time after a clk rising edge, and count the searches
+    // CAL_EN is sampled on rising clk edges, so a pulse that spans none starts nothing, and one
+    // that spans two starts exactly one search.
+    task automatic pulse_enable(input real delay_ns, input real width_ns, input int searches, input string name);
+        automatic logic [5:0] codes_before = code_i;
+        automatic logic [5:0] codes_q_before = code_q;
+        automatic logic       done_before = cal_done;
+        automatic int         rises_before;
+        automatic int         strobes_before;
+
+        drop_enable();
+        rises_before = done_rises;
+        strobes_before = strobes + strobes_q;
+        raise_enable(delay_ns);
+        #(width_ns);
+        cal_en = 1'b0;
+        if (searches > 0)
+            expect_search(name, 1'b0);
+        repeat (40) @(posedge clk);
+        check(done_rises - rises_before == searches,
+              $sformatf("%s: cal_done rose %0d times, expected %0d", name, done_rises - rises_before, searches));
+        if (searches == 0) begin
+            check(strobes + strobes_q == strobes_before, $sformatf("%s: a comparator was clocked", name));
+            check(code_i === codes_before && code_q === codes_q_before && cal_done === done_before,
+                  $sformatf("%s: codes %b %b and cal_done %b moved from %b %b and %b", name, code_i, code_q, cal_done,
+                            codes_before, codes_q_before, done_before));
+        end
+    endtask
+
+    // CAL_EN pulses of R27 of the design review
+    // Rising clk edges fall every CLOCK_PERIOD; a 10 ns pulse 3 ns after one spans none.
+    task automatic enable_pulses;
+        automatic real elapsed;
+
+        $display("CAL_EN pulses: 10 ns between two clk edges, two clk periods, and two periods low");
+        pulse_enable(3.0, 10.0, 0, "10 ns pulse between clk edges");
+        pulse_enable(CLOCK_PERIOD - 12.0, 10.0, 0, "10 ns pulse ending 2 ns before a clk edge");
+        for (int step = 0; step < 4; step++)
+            pulse_enable(step * CLOCK_PERIOD / 4.0 + 0.5, 2.0 * CLOCK_PERIOD, 1,
+                         $sformatf("two-period pulse %0.2f ns after clk", step * CLOCK_PERIOD / 4.0 + 0.5));
+
+        // Low for two periods in the middle of a search restarts it once
+        drop_enable();
+        raise_enable(7.0);
+        repeat (9) @(posedge clk);
+        #5 cal_en = 1'b0;
+        #(2.0 * CLOCK_PERIOD) cal_en = 1'b1;
+        enable_time = $realtime;
+        forget_strobes();
+        expect_search("restart after two periods low", 1'b1);
+    endtask
+
+    // Hold IQ_EN through a reset of 100 ns and release it between clk edges
+    // q_on equals the pin while RST_N is low, also when the pin moves, and does not move at
+    // release or in the clocks after it.
+    task automatic reset_in_mode(input bit mode);
+        automatic int strobes_before;
+
+        $display("IQ_EN held %b through a reset", mode);
+        drop_enable();
+        iq_en = mode;
+        repeat (4) @(posedge clk);
+        #7 rst_n = 1'b0;
+        #1 check_idle($sformatf("in reset with IQ_EN %b", mode));
+        iq_en = !mode;
+        #1 check(q_on === !mode, $sformatf("q_on %b in reset with IQ_EN moved to %b", q_on, !mode));
+        #20 iq_en = mode;
+        #1 check(q_on === mode, $sformatf("q_on %b in reset with IQ_EN back at %b", q_on, mode));
+        repeat (3) begin
+            @(posedge clk);
+            #1 check_idle($sformatf("in reset with IQ_EN %b, clock running", mode));
+        end
+        #9 rst_n = 1'b1;
+        strobes_before = strobes + strobes_q;
+        #0.5 check_idle($sformatf("at release with IQ_EN %b", mode));
+        for (int clocks = 1; clocks <= 8; clocks++) begin
+            @(posedge clk);
+            #0.5 check_idle($sformatf("%0d clk edges after release with IQ_EN %b", clocks, mode));
+        end
+        check(strobes + strobes_q == strobes_before, "a comparator was clocked after reset");
     endtask

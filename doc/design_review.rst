@@ -230,10 +230,10 @@ Review of the quadrature plan
 -----------------------------
 
 The plan's quadrature mode was read against the cells as built, by hand and with the kit's mismatch
-expressions. The entries below are the findings that the cells for two channels answer. The rest of
-that review (the CI time of the second channel, the CAL_EN pulse width, the reset value of q_on and
-the image rejection rows) belongs to the search over two channels and the Q channel on the top level,
-and stays on the list of open items until those are built.
+expressions. The entries below are the findings that the cells for two channels and the search over
+two channels answer. The rest of that review (the CI time of the second channel and the image
+rejection rows) belongs to the Q channel on the top level, and stays on the list of open items until
+it is built.
 
 .. list-table::
    :header-rows: 1
@@ -286,6 +286,17 @@ and stays on the list of open items until those are built.
      - ``make match-dac``: one unit against one 32-finger bit over 100 samples at tt, 4.54 against
        the kit's 4.49. dac_step (row dac_settle), the model's step rows and the planted fault
        dac_msb_31_units at every corner.
+   * - R27
+     - CAL_EN is sampled on rising CLK edges, so a pulse that spans none starts nothing. A 10 ns pulse
+       from 50 to 60 ns (edges at 46.9 and 78.1 ns) started no search, and no document said so.
+     - minor
+     - The datasheet's timing table gives the least CAL_EN high time and low time as two CLK
+       periods. A pulse that long always has one clean sample, even when the edge next to it
+       leaves the first flop metastable.
+     - the search's testbench, which pulses CAL_EN for 10 ns between two edges and for 10 ns ending
+       2 ns before one (no search, codes and CAL_DONE unchanged), for two periods at four phases of
+       CLK (exactly one search with the right codes), and drops it for two periods during a search
+       (exactly one restart)
    * - R28
      - The DAC drivers' replica has a PMOS mirror with 74 mV of Vds - Vdsat at ss_hot, guarded by no
        row.
@@ -302,3 +313,18 @@ and stays on the list of open items until those are built.
        amplifier's tails likewise), and the disabled mixer's reference diode stays on the node.
      - ``make match``: with the Q channel off, the I mixer's current moves by less than 1e-5 % at
        tt and ss_cold, and the supply current of the two channels falls from 7.57 to 3.87 mA at tt
+   * - R32
+     - Every whole-circuit bench starts from an operating point with RST_N low, so a fixed reset
+       value of q_on sets the Q channel's state there. Reset to 0 with IQ_EN high, the Q channel
+       would wake two CLK edges after release, and its DAC reference and driver supply would still be
+       charging (about 320 ns at ss_cold from 13.9 uA) while the search decides its first bits.
+       Reset to 1, no bench could start from a settled I-only state.
+     - serious
+     - q_on follows the IQ_EN pin while RST_N is low, and takes the synchronised pin from the second
+       CLK edge after release, so an operating point holds the pin's mode and the release changes
+       nothing. A synchronised change of IQ_EN clears CAL_DONE, stops a running search and returns
+       a channel that is now off to mid-scale.
+     - the search's testbench, which holds IQ_EN low and high through a reset (q_on equal to the
+       pin in reset, also when the pin moves, and unchanged at release and for eight edges after
+       it), and changes IQ_EN before, during and after searches in both directions; the reset
+       test on a copy of the search with IQ_EN held at each level

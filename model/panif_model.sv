@@ -186,16 +186,21 @@ module panif_model (
         decision <= front_end(rf_source, lna_on, code) + (noise_on ? comparator_noise * normal() : 0.0)
                     > comparator_offset + mismatch_comparator;
 
-    // Offset search, the project's RTL as it is
+    // Offset search, the project's RTL as it is, in its I-only mode as on the top level
     offset_search search (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .cal_en   (cal_en),
-        .decision (decision),
-        .code     (code),
-        .cmp_clk  (cmp_clk),
-        .cal_done (cal_done),
-        .lna_on   (lna_on)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .cal_en    (cal_en),
+        .iq_en     (1'b0),
+        .decision_i(decision),
+        .decision_q(1'b0),
+        .code_i    (code),
+        .code_q    (),
+        .cmp_clk_i (cmp_clk),
+        .cmp_clk_q (),
+        .cal_done  (cal_done),
+        .lna_on    (lna_on),
+        .q_on      ()
     );
 
 endmodule

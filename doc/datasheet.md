@@ -120,6 +120,36 @@ The search always ends on the last code on one side of zero, so the residual can
 plus the comparator's offset. Over 10,000 drawn offsets on the model the largest residual was
 21.6 mV (tt), and 23.9 mV with a -65 dBm tone of random phase present.
 
+### Timing
+
+CAL_EN, RST_N and IQ_EN are asynchronous to CLK. CAL_EN and IQ_EN pass two flops before the search
+sees them, and RST_N is asserted asynchronously. The search block runs the I channel alone or both
+channels at once, and its timing is the same in either mode. This release has the I channel only,
+so the top level ties the search's IQ_EN input low. The quadrature rows below hold for the search
+itself and are checked by its testbench (`make sar`).
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| CAL_EN high time | 2 | | CLK periods |
+| CAL_EN low time before a rising edge | 2 | | CLK periods |
+| CAL_EN rising edge to CAL_DONE low | 2 | 3 | CLK periods |
+| CAL_EN rising edge to CAL_DONE high, either mode | 27 | 28 | CLK periods |
+| RST_N release to CAL_EN rising edge | 0 | | ns |
+| IQ_EN change to q_on | 1 | 2 | CLK periods |
+| IQ_EN change to CAL_DONE low | 2 | 3 | CLK periods |
+| IQ_EN change to CAL_EN rising edge, logic alone | 3 | | CLK periods |
+
+A CAL_EN pulse that spans no rising CLK edge starts nothing (a 10 ns pulse, for example). Two CLK
+periods high or low always give the synchroniser one clean sample, even when the edge next to the
+change leaves its first flop metastable. A rising edge during a search restarts it.
+
+While RST_N is low, q_on follows the IQ_EN pin. From the second CLK edge after release it follows the
+synchronised pin, so a release with IQ_EN held still changes nothing. When a synchronised change of
+IQ_EN reaches the search, CAL_DONE falls, a running search stops, and a channel that is now off
+returns to mid-scale with its comparator left unclocked. The I code holds. The codes were found for
+the other mode, so you must raise CAL_EN again after every IQ_EN change. The wait that the Q channel's
+bias needs after the change is not measured yet, so the last row gives only the logic's own time.
+
 ![A search at typical, then the IF tone](calibration.png)
 
 The record above is the whole circuit at typical: CAL_EN rises at 40 ns, the code steps through the

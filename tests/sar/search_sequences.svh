@@ -309,13 +309,14 @@
         expect_search("restart after two periods low", 1'b1);
     endtask
 
-    // Hold IQ_EN through a reset of 100 ns and release it between clk edges
+    // Hold IQ_EN through a reset and release it between clk edges
     // q_on equals the pin while RST_N is low, also when the pin moves, and does not move at
-    // release or in the clocks after it.
+    // release or in the clocks after it. The pin moves back 4 ns before release, after the last
+    // clk edge in reset, so a q_on taken from the synchroniser too early shows the old value.
     task automatic reset_in_mode(input bit mode);
         automatic int strobes_before;
 
-        $display("IQ_EN held %b through a reset", mode);
+        $display("IQ_EN held %b through a reset, moved in reset and back 4 ns before release", mode);
         drop_enable();
         iq_en = mode;
         repeat (4) @(posedge clk);
@@ -323,13 +324,13 @@
         #1 check_idle($sformatf("in reset with IQ_EN %b", mode));
         iq_en = !mode;
         #1 check(q_on === !mode, $sformatf("q_on %b in reset with IQ_EN moved to %b", q_on, !mode));
-        #20 iq_en = mode;
-        #1 check(q_on === mode, $sformatf("q_on %b in reset with IQ_EN back at %b", q_on, mode));
         repeat (3) begin
             @(posedge clk);
-            #1 check_idle($sformatf("in reset with IQ_EN %b, clock running", mode));
+            #1 check_idle($sformatf("in reset with IQ_EN moved to %b, clock running", !mode));
         end
-        #9 rst_n = 1'b1;
+        #5 iq_en = mode;
+        #1 check_idle($sformatf("in reset with IQ_EN back at %b", mode));
+        #3 rst_n = 1'b1;
         strobes_before = strobes + strobes_q;
         #0.5 check_idle($sformatf("at release with IQ_EN %b", mode));
         for (int clocks = 1; clocks <= 8; clocks++) begin
@@ -337,4 +338,26 @@
             #0.5 check_idle($sformatf("%0d clk edges after release with IQ_EN %b", clocks, mode));
         end
         check(strobes + strobes_q == strobes_before, "a comparator was clocked after reset");
+    endtask
+
+    // Change IQ_EN between the second and third clk edges after a reset release
+    // From the second edge q_on is the synchronised pin, so it holds until the pin has passed
+    // both flops.
+    task automatic change_after_release(input bit mode);
+        $display("IQ_EN held %b through a reset, changed between the second and third clk edges after release", mode);
+        drop_enable();
+        iq_en = mode;
+        repeat (4) @(posedge clk);
+        #7 rst_n = 1'b0;
+        repeat (2) @(posedge clk);
+        #13 rst_n = 1'b1;
+        repeat (2) @(posedge clk);
+        #5 iq_en = !mode;
+        #1 check(q_on === mode, $sformatf("q_on %b right after IQ_EN moved to %b, two edges after release", q_on, !mode));
+        @(posedge clk);
+        #1 check(q_on === mode, $sformatf("q_on %b one edge after IQ_EN moved to %b", q_on, !mode));
+        @(posedge clk);
+        #1 check(q_on === !mode, $sformatf("q_on %b two edges after IQ_EN moved to %b", q_on, !mode));
+        repeat (3) @(posedge clk);
+        check_idle("after an IQ_EN change soon after release");
     endtask

@@ -224,6 +224,8 @@ module tb_offset_search;
         // IQ_EN held through reset at each level
         reset_in_mode(1'b0);
         search_offset(17.3, 4.0, "I alone after a reset", 1'b1);
+        change_after_release(1'b0);
+        change_after_release(1'b1);
         reset_in_mode(1'b1);
 
         // IQ_EN high: both channels with unequal offsets, in both orders

@@ -135,6 +135,7 @@ itself and are checked by its testbench (`make sar`).
 | CAL_EN rising edge to CAL_DONE low | 2 | 3 | CLK periods |
 | CAL_EN rising edge to CAL_DONE high, either mode | 27 | 28 | CLK periods |
 | RST_N release to CAL_EN rising edge | 0 | | ns |
+| IQ_EN held after RST_N release | 2 | | CLK periods |
 | IQ_EN change to q_on | 1 | 2 | CLK periods |
 | IQ_EN change to CAL_DONE low | 2 | 3 | CLK periods |
 | IQ_EN change to CAL_EN rising edge, logic alone | 3 | | CLK periods |
@@ -144,7 +145,9 @@ periods high or low always give the synchroniser one clean sample, even when the
 change leaves its first flop metastable. A rising edge during a search restarts it.
 
 While RST_N is low, q_on follows the IQ_EN pin. From the second CLK edge after release it follows the
-synchronised pin, so a release with IQ_EN held still changes nothing. When a synchronised change of
+synchronised pin, so a release with IQ_EN held still changes nothing. A change in the first two
+periods after release would reach q_on at once and then be undone for one period while the
+synchroniser catches up. When a synchronised change of
 IQ_EN reaches the search, CAL_DONE falls, a running search stops, and a channel that is now off
 returns to mid-scale with its comparator left unclocked. The I code holds. The codes were found for
 the other mode, so you must raise CAL_EN again after every IQ_EN change. The wait that the Q channel's

@@ -18,7 +18,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 # Budget a fifth of the period outside the block
-# CAL_EN and RST_N are asynchronous to CLK. They keep this bound, so the synchroniser and the
+# CAL_EN, IQ_EN and RST_N are asynchronous to CLK. They keep this bound, so the synchronisers and the
 # recovery and removal checks are timed rather than cut.
 set non_clock_inputs [all_inputs -no_clocks]
 set_input_delay [expr {$clock_period * $clock_io_fraction}] -clock $clock_name $non_clock_inputs

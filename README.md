@@ -34,9 +34,11 @@ Chapter 1, and its off-core coils are retuned on its extracted layout.
 The cells are ready for a quadrature pair. Two mixers can share one bias reference, and so can two
 IF amplifiers, each behind an enable that opens its transconductor's or tails' gate feed and pulls the
 gate to vss. The bias cell has switched outputs for a second LO buffer and a second DAC, steered in
-their drains so that switching them leaves the other currents alone. The top level still has one
-channel, with these enables on and the second outputs off. `make match` measures how closely two
-channels built from these cells match (design notes, Cells for two channels).
+their drains so that switching them leaves the other currents alone. The offset search runs one or both
+channels: its IQ_EN input powers the Q channel through q_on, and one state machine searches both
+codes at once. The top level still has one channel, with these enables on, the second outputs off
+and the search's IQ_EN tied low. `make match` measures how closely two channels built from these
+cells match (design notes, Cells for two channels).
 
 The LNA, the LO buffer and the mixer are drawn in Magic. Every whole-circuit bench runs them as
 their extracted netlists, with each device's parallel fingers folded back into one instance and

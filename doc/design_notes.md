@@ -381,3 +381,31 @@ were run as scratch edits with 30 samples each at tt, none of which improved the
 
 The cells therefore stay as drawn. The pair meets 30 dB at three sigma at both corners, with the
 transconductors taking most of it, as the plan estimated.
+
+## Offset search over two channels
+
+**A direct hand-over from the IQ_EN pin to its synchroniser undoes a change made just after
+release.** q_on follows the pin while RST_N is low and the synchronised pin from the second CLK edge
+after release. A pin change between the first and second edges reaches q_on at once, and the
+synchroniser, which sampled the old level at the first edge, takes it back for one period. Loading
+the synchroniser from the pin in reset would avoid the pulse, but needs flops with a data-dependent
+asynchronous set and reset. The pin is a mode input, so the datasheet asks for it to be held for two
+CLK periods after release instead, and the testbench changes it only after the second edge.
+
+**The first testbench did not tell which edge hands q_on over.** With q_on taken from the
+synchroniser one edge earlier or one edge later, every sequence still passed, because the pin stood
+still around each release. The reset sequence now moves the pin in reset and back 4 ns before
+release, after the last clk edge in reset, which catches the early hand-over. A new sequence changes
+the pin between the second and third edges after release, which catches the late one.
+
+**Icarus 12 crashes on a queue passed to a task as an input.** The testbench's strobe check took the
+I or Q channel's queues as arguments, and vvp stopped with a segmentation fault. It now takes a flag
+and reads the module's queues.
+
+**Icarus 12 rejects some SystemVerilog forms in testbenches.** An array of two-element offset pairs
+and output ports bound to an element of an unpacked array in a generate loop both failed to
+elaborate. The pairs are two plain arrays, and the reset test has two named copies of the search,
+one with IQ_EN low and one with it high.
+
+**The planted fault of the search no longer applied.** Its patch carried the old line numbers and
+context of the one-channel search. It was cut again against the new file, with the same bug.

@@ -24,7 +24,7 @@ module offset_search (
     logic       start;
     logic       mode_meta;
     logic       mode_sync;
-    logic       mode_last;
+    logic       mode;
     logic [2:0] released;
     logic       mode_change;
     logic       busy;
@@ -52,12 +52,12 @@ module offset_search (
     assign start = enable_sync & ~enable_last;
 
     // Sample iq_en
-    // The three stages have no reset. released counts the clk edges after reset release: from the
-    // second, mode_sync holds a sample taken after release, and from the third, mode_last does too.
+    // The three stages have no reset. released counts the clk edges after reset release, and from
+    // the third one, mode holds a sample taken after release.
     always_ff @(posedge clk) begin
         mode_meta <= iq_en;
         mode_sync <= mode_meta;
-        mode_last <= mode_sync;
+        mode      <= mode_sync;
     end
 
     always_ff @(posedge clk or negedge rst_n)
@@ -68,14 +68,14 @@ module offset_search (
 
     // Power the Q channel as the pin asks while RST_N is low and the synchroniser fills
     // An operating point taken in reset then holds the pin's mode, and release changes nothing
-    // while the pin holds still. From the second clk edge after release, q_on is the synchronised
-    // pin, which is also the mode that the search runs in (a search starts at the third edge at
-    // the earliest).
-    assign q_on = released[1] ? mode_sync : iq_en;
+    // while the pin holds still. From the third clk edge after release, q_on is the mode that the
+    // search runs in.
+    assign q_on = released[2] ? mode : iq_en;
 
     // Stop on a synchronised mode change
-    // The codes were found for the other mode, so they no longer null the offset.
-    assign mode_change = released[2] & (mode_sync ^ mode_last);
+    // The codes were found for the other mode, so they no longer null the offset. The stop and the
+    // new mode take the same clk edge, so the Q comparator is never clocked with q_on low.
+    assign mode_change = released[2] & (mode_sync ^ mode);
 
     // Mute the LNA while the search runs
     // An RF tone at the input moves the comparator's decisions, and a wrong early bit is never undone.
@@ -126,12 +126,12 @@ module offset_search (
         end else if (busy) begin
             phase     <= phase + 2'd1;
             cmp_clk_i <= phase == 2'd2;
-            cmp_clk_q <= phase == 2'd2 && mode_sync;
+            cmp_clk_q <= phase == 2'd2 && mode;
 
             // Keep or clear the trial bit and set the next one
             if (phase == 2'd3) begin
                 code_i <= (decision_i ? code_i : code_i & ~trial) | (trial >> 1);
-                if (mode_sync)
+                if (mode)
                     code_q <= (decision_q ? code_q : code_q & ~trial) | (trial >> 1);
                 trial <= trial >> 1;
                 if (trial[0]) begin

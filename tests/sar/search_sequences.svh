@@ -194,9 +194,9 @@
     endtask
 
     // Change IQ_EN a given time after a clk rising edge and check what follows
-    // q_on follows at the second clk edge, once the pin has passed the synchroniser, and at the
-    // third CAL_DONE falls, a running search stops and a channel that is now off returns to
-    // mid-scale. The I code holds. Neither comparator is clocked for the next 40 clocks.
+    // The pin passes two flops, and at the third clk edge q_on follows, CAL_DONE falls, a running
+    // search stops and a channel that is now off returns to mid-scale. The I code holds. Neither
+    // comparator is clocked for the next 40 clocks.
     task automatic change_mode(input bit mode, input real delay_ns, input string name);
         automatic logic [5:0] code_before = code_i;
         automatic int   strobes_before;
@@ -205,17 +205,16 @@
         @(posedge clk);
         #(delay_ns);
         iq_en = mode;
+        repeat (2) @(posedge clk);
+        #1;
+        check(q_on === !mode, $sformatf("%s: q_on %b two clk edges after IQ_EN went %b", name, q_on, mode));
         @(posedge clk);
         #1;
-        check(q_on === !mode, $sformatf("%s: q_on %b one clk edge after IQ_EN went %b", name, q_on, mode));
-        @(posedge clk);
-        #1;
-        check(q_on === mode, $sformatf("%s: q_on %b two clk edges after IQ_EN went %b", name, q_on, mode));
-        @(posedge clk);
-        #1;
+        check(q_on === mode, $sformatf("%s: q_on %b three clk edges after IQ_EN went %b", name, q_on, mode));
         check(cal_done === 1'b0, $sformatf("%s: cal_done %b three clk edges after IQ_EN changed", name, cal_done));
         check(lna_on === 1'b1, $sformatf("%s: lna_on %b, the search did not stop", name, lna_on));
         check(code_q === MID_SCALE || mode, $sformatf("%s: Q code %b with the Q channel off", name, code_q));
+        check(cmp_clk_q === 1'b0, $sformatf("%s: cmp_clk_q high after the change", name));
         strobes_before = strobes + strobes_q;
         done_before = done_rises;
         code_before = code_i;
@@ -255,6 +254,25 @@
         drop_enable();
         change_mode(1'b0, 29.0, "IQ_EN dropped before a search");
         search_offset_iq(-offset_q, offset_i, 8.0, "I alone, searched after the change", 1'b1);
+
+        // CAL_EN three clk periods after the change
+        change_then_enable(1'b1, offset_q, -offset_i, "both channels, CAL_EN three periods after IQ_EN");
+        change_then_enable(1'b0, offset_i, offset_q, "I alone, CAL_EN three periods after IQ_EN");
+    endtask
+
+    // Raise CAL_EN three clk periods after an IQ_EN change
+    // The search must run whole in the new mode.
+    task automatic change_then_enable(input bit mode, input real offset_i, input real offset_q, input string name);
+        drop_enable();
+        offset_mv = offset_i;
+        offset_q_mv = offset_q;
+        @(posedge clk);
+        #4 iq_en = mode;
+        #(3.0 * CLOCK_PERIOD) cal_en = 1'b1;
+        enable_time = $realtime;
+        forget_strobes();
+        expect_search(name, 1'b1);
+        check(q_on === mode, $sformatf("%s: q_on %b after the search", name, q_on));
     endtask
 
     // Pulse CAL_EN for a given time, a given time after a clk rising edge, and count the searches
@@ -340,24 +358,24 @@
         check(strobes + strobes_q == strobes_before, "a comparator was clocked after reset");
     endtask
 
-    // Change IQ_EN between the second and third clk edges after a reset release
-    // From the second edge q_on is the synchronised pin, so it holds until the pin has passed
-    // both flops.
+    // Change IQ_EN between the third and fourth clk edges after a reset release
+    // From the third edge q_on is the synchronised pin, so it holds until the pin has passed
+    // all three flops.
     task automatic change_after_release(input bit mode);
-        $display("IQ_EN held %b through a reset, changed between the second and third clk edges after release", mode);
+        $display("IQ_EN held %b through a reset, changed between the third and fourth clk edges after release", mode);
         drop_enable();
         iq_en = mode;
         repeat (4) @(posedge clk);
         #7 rst_n = 1'b0;
         repeat (2) @(posedge clk);
         #13 rst_n = 1'b1;
-        repeat (2) @(posedge clk);
+        repeat (3) @(posedge clk);
         #5 iq_en = !mode;
-        #1 check(q_on === mode, $sformatf("q_on %b right after IQ_EN moved to %b, two edges after release", q_on, !mode));
+        #1 check(q_on === mode, $sformatf("q_on %b right after IQ_EN moved to %b, three edges after release", q_on, !mode));
+        repeat (2) @(posedge clk);
+        #1 check(q_on === mode, $sformatf("q_on %b two edges after IQ_EN moved to %b", q_on, !mode));
         @(posedge clk);
-        #1 check(q_on === mode, $sformatf("q_on %b one edge after IQ_EN moved to %b", q_on, !mode));
-        @(posedge clk);
-        #1 check(q_on === !mode, $sformatf("q_on %b two edges after IQ_EN moved to %b", q_on, !mode));
+        #1 check(q_on === !mode, $sformatf("q_on %b three edges after IQ_EN moved to %b", q_on, !mode));
         repeat (3) @(posedge clk);
         check_idle("after an IQ_EN change soon after release");
     endtask

@@ -62,7 +62,6 @@ module tb_sar_bench;
     int  passed = 0;
     int  failures = 0;
     bit  watching = 1'b0;
-    bit  q_was_off = 1'b0;
     real mute_time = 0.0;
     real strobe_times_i[$];
     real strobe_noise_i[$];
@@ -233,14 +232,12 @@ module tb_sar_bench;
     end
 
     // Check that the Q channel rests while it is off
-    // Its code returns to mid-scale one clock after q_on falls, so the check starts at the second
-    // clk edge with q_on low.
+    // Its code returns to mid-scale at the clk edge where q_on falls.
     always @(posedge clk) begin
         #1;
-        if (watching && q_on === 1'b0 && q_was_off)
+        if (watching && q_on === 1'b0)
             check(code_q === MID_SCALE && cmp_clk_q === 1'b0,
                   $sformatf("Q channel off with code %b and cmp_clk_q %b", code_q, cmp_clk_q));
-        q_was_off = q_on === 1'b0;
     end
 
     // Check every output change for unknown bits

@@ -122,8 +122,8 @@ plus the comparator's offset. Over 10,000 drawn offsets on the model the largest
 
 ### Timing
 
-CAL_EN, RST_N and IQ_EN are asynchronous to CLK. CAL_EN and IQ_EN pass two flops before the search
-sees them, and RST_N is asserted asynchronously. The search block runs the I channel alone or both
+CAL_EN, RST_N and IQ_EN are asynchronous to CLK. Each of CAL_EN and IQ_EN passes two flops before
+the search sees it, and RST_N is asserted asynchronously. The search block runs the I channel alone or both
 channels at once, and its timing is the same in either mode. This release has the I channel only,
 so the top level ties the search's IQ_EN input low. The quadrature rows below hold for the search
 itself and are checked by its testbench (`make sar`).
@@ -135,8 +135,8 @@ itself and are checked by its testbench (`make sar`).
 | CAL_EN rising edge to CAL_DONE low | 2 | 3 | CLK periods |
 | CAL_EN rising edge to CAL_DONE high, either mode | 27 | 28 | CLK periods |
 | RST_N release to CAL_EN rising edge | 0 | | ns |
-| IQ_EN held after RST_N release | 2 | | CLK periods |
-| IQ_EN change to q_on | 1 | 2 | CLK periods |
+| IQ_EN held after RST_N release | 3 | | CLK periods |
+| IQ_EN change to q_on | 2 | 3 | CLK periods |
 | IQ_EN change to CAL_DONE low | 2 | 3 | CLK periods |
 | IQ_EN change to CAL_EN rising edge, logic alone | 3 | | CLK periods |
 
@@ -144,12 +144,12 @@ A CAL_EN pulse that spans no rising CLK edge starts nothing (a 10 ns pulse, for 
 periods high or low always give the synchroniser one clean sample, even when the edge next to the
 change leaves its first flop metastable. A rising edge during a search restarts it.
 
-While RST_N is low, q_on follows the IQ_EN pin. From the second CLK edge after release it follows the
-synchronised pin, so a release with IQ_EN held still changes nothing. A change in the first two
-periods after release would reach q_on at once and then be undone for one period while the
-synchroniser catches up. When a synchronised change of
-IQ_EN reaches the search, CAL_DONE falls, a running search stops, and a channel that is now off
-returns to mid-scale with its comparator left unclocked. The I code holds. The codes were found for
+While RST_N is low, q_on follows the IQ_EN pin. From the third CLK edge after release it follows the
+synchronised pin, so a release with IQ_EN held still changes nothing. A change in the first three
+periods after release would reach q_on at once and then be undone for up to two periods while the
+synchroniser catches up. A synchronised change of IQ_EN moves q_on, lowers CAL_DONE, stops a running
+search and returns a channel that is now off to mid-scale, all at the same CLK edge, so the Q
+comparator is never clocked with q_on low. The I code holds. The codes were found for
 the other mode, so you must raise CAL_EN again after every IQ_EN change. The wait that the Q channel's
 bias needs after the change is not measured yet, so the last row gives only the logic's own time.
 

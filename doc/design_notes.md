@@ -384,28 +384,37 @@ transconductors taking most of it, as the plan estimated.
 
 ## Offset search over two channels
 
+**q_on taken from the second synchroniser stage could fall on the edge that raised the Q
+comparator's clock.** The search stopped on a mode change one edge after q_on moved, so when the
+synchronised IQ_EN fell on the edge that ends phase 2, cmp_clk_q rose while the Q channel was turning
+off. It was found by reading the RTL while the bench around the model was brought to two
+channels, and no sequence of either testbench placed a change on that edge. q_on and the search's mode now come from a
+third stage, which loads on the same edge as the stop, so the new mode, the falling CAL_DONE, the Q
+code's return to mid-scale and the stopped comparator clocks all take one edge.
+
 **A direct hand-over from the IQ_EN pin to its synchroniser undoes a change made just after
-release.** q_on follows the pin while RST_N is low and the synchronised pin from the second CLK edge
-after release. A pin change between the first and second edges reaches q_on at once, and the
-synchroniser, which sampled the old level at the first edge, takes it back for one period. Loading
-the synchroniser from the pin in reset would avoid the pulse, but needs flops with a data-dependent
-asynchronous set and reset. The pin is a mode input, so the datasheet asks for it to be held for two
-CLK periods after release instead, and the testbench changes it only after the second edge.
+release.** q_on follows the pin while RST_N is low and the synchronised pin from the third CLK edge
+after release. A pin change in the first three periods reaches q_on at once, and the synchroniser,
+which still holds the old level, takes it back for up to two periods. Loading the synchroniser from
+the pin in reset would avoid the pulse, but needs flops with a data-dependent asynchronous set and
+reset. The pin is a mode input, so the datasheet asks for it to be held for three CLK periods after
+release instead, and the testbench changes it only after the third edge.
 
 **The first testbench did not tell which edge hands q_on over.** With q_on taken from the
 synchroniser one edge earlier or one edge later, every sequence still passed, because the pin stood
 still around each release. The reset sequence now moves the pin in reset and back 4 ns before
 release, after the last clk edge in reset, which catches the early hand-over. A new sequence changes
-the pin between the second and third edges after release, which catches the late one.
+the pin between the third and fourth edges after release, which catches the late one.
 
 **Icarus 12 crashes on a queue passed to a task as an input.** The testbench's strobe check took the
 I or Q channel's queues as arguments, and vvp stopped with a segmentation fault. It now takes a flag
 and reads the module's queues.
 
-**Icarus 12 rejects some SystemVerilog forms in testbenches.** An array of two-element offset pairs
-and output ports bound to an element of an unpacked array in a generate loop both failed to
-elaborate. The pairs are two plain arrays, and the reset test has two named copies of the search,
-one with IQ_EN low and one with it high.
+**Icarus 12 rejects some SystemVerilog forms in testbenches.** An array of two-element offset pairs,
+output ports bound to an element of an unpacked array in a generate loop, and an element of an
+integer array as the seed of `$dist_normal` all failed. The pairs are two plain arrays, the reset
+test has two named copies of the search (IQ_EN low and high), and the bench around the model keeps
+one named seed for each channel's die and noise draws.
 
 **The planted fault of the search no longer applied.** Its patch carried the old line numbers and
 context of the one-channel search. It was cut again against the new file, with the same bug.

@@ -320,11 +320,14 @@ it is built.
        charging (about 320 ns at ss_cold from 13.9 uA) while the search decides its first bits.
        Reset to 1, no bench could start from a settled I-only state.
      - serious
-     - q_on follows the IQ_EN pin while RST_N is low, and takes the synchronised pin from the second
+     - q_on follows the IQ_EN pin while RST_N is low, and takes the synchronised pin from the third
        CLK edge after release, so an operating point holds the pin's mode and the release changes
-       nothing. A synchronised change of IQ_EN clears CAL_DONE, stops a running search and returns
-       a channel that is now off to mid-scale.
+       nothing. A synchronised change of IQ_EN moves q_on, clears CAL_DONE, stops a running search
+       and returns a channel that is now off to mid-scale, all at one CLK edge.
      - the search's testbench, which holds IQ_EN low and high through a reset (q_on equal to the
-       pin in reset, also when the pin moves, and unchanged at release and for eight edges after
-       it), and changes IQ_EN before, during and after searches in both directions; the reset
-       test on a copy of the search with IQ_EN held at each level
+       pin in reset, also when the pin moves and comes back 4 ns before release, and unchanged at
+       release and for eight edges after it), changes IQ_EN between the third and fourth edges
+       after release, and changes it before, during and after searches in both directions; the
+       bench around the model, with the same sequences on two channels and the planted fault
+       sar_q_on_reset_low (q_on held low in reset); the reset test on two copies of the search
+       with IQ_EN held low and high

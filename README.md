@@ -71,8 +71,8 @@ CAL_EN edge. Each further CAL_EN rising edge clears CAL_DONE and searches again.
 
 ## Results
 
-The figures below come from `.ci/run` (which runs `make test`) on a clean clone of commit 36522f2,
-run on 22 December 2026 with an empty HOME. It passed in 20 minutes of wall time on 8 cores, and
+The figures below come from `.ci/run` (which runs `make test`) on a clean clone of commit 88afd58,
+run on 22 December 2026 with an empty HOME. It passed in 19 minutes of wall time on 8 cores, and
 `signoff run signoff/panif.toml` ended SIGNOFF PASS, with the stretch row iip3 printed as missed.
 The LNA, LO buffer and mixer are simulated as their extracted layouts and the other cells as
 schematics, so every figure of the receiver is marked "extracted core". signoff's own report says
@@ -86,16 +86,16 @@ figure is a .noise estimate.
 | LNA noise figure at 2.44 GHz (nf) | at most 5.0 dB | 2.78 dB | 3.79 dB (ss_hot) | extracted core, .noise | met |
 | S11, 2.40 to 2.48 GHz (s11) | at most -8 dB | -13.1 dB | -11.4 dB (ss_cold) | extracted core | met |
 | Conversion gain, RF pin to IF (conv_gain) | at least 30 dB | 38.0 dB | 37.8 dB (ss_cold) | extracted core | met |
-| IF offset after calibration (offset, offset_mc) | at most 30 mV | 1.02 to 14.97 mV (10 samples) | 14.97 mV (tt, sample 5) | extracted core | met |
+| IF offset after calibration (offset, offset_mc) | at most 30 mV | 1.02 to 14.98 mV (10 samples) | 14.98 mV (tt, sample 5) | extracted core | met |
 | IF offset before calibration (printed) | none | -17.2 to 21.2 mV (10 samples) | | extracted core | printed |
 | Calibration time (cal_time) | at most 1.5 us | 0.851 us | 0.851 us | extracted core | met |
 | Supply power (power) | at most 23 mW | 12.0 mW | typical only | extracted core | met |
-| Offset after a power-up record (function_typ) | at most 30 mV | 2.67 mV | typical only | extracted core | met |
+| Offset after a power-up record (function_typ) | at most 30 mV | 2.69 mV | typical only | extracted core | met |
 | Model against transistors (model_gain) | at most 1 dB | 0.11 dB | 0.21 dB (ss_cold) | model and extracted core | met |
 | LNA stability, least mu to 30 GHz (lna_stability) | at least 1 | 1.003 | 1.002 (ss_hot) | extracted core | met |
 | Bias start-up (startup) | at most 5 us | 0.299 us | 0.470 us (ss_cold) | schematic | met |
-| Logic bench, reset test, routing (logic_bench, logic_reset, logic_route) | 0 | 0, 0, 0 | | RTL, routed layout | met |
-| Setup and hold slack at the slow and fast corners (logic_setup, logic_hold) | at least 0 | 22.57 ns, 0.188 ns | | routed layout | met |
+| Logic bench, reset test, routing of the search over two channels (logic_bench, logic_reset, logic_route) | 0 | 0, 0, 0 | | RTL, routed layout | met |
+| Setup and hold slack at the slow and fast corners (logic_setup, logic_hold) | at least 0 | 17.40 ns, 0.182 ns | | routed layout | met |
 | Noise figure stretch (nf_typ) | at most 3.5 dB | 2.78 dB | typical only | extracted core, .noise | met |
 | IIP3 stretch (iip3) | at least -15 dBm | -17.5 dBm | -20.0 dBm (ff_cold) | model | missed |
 
@@ -107,7 +107,7 @@ The project adds rows of its own, which CI holds in the same way.
 | The same at ff, 105 C, 1.62 V with low resistors (headroom_hot_low) | at least 50 mV | | 155 mV |
 | Half the DAC's span (dac_span) | at least 108 mV | 158.6 mV | 127.2 mV (ss_cold) |
 | Bias start-up against the 1 us wait before CAL_EN (startup_wait) | at most 1 us | 0.299 us | 0.470 us (ss_cold) |
-| Offset after calibration with a -65 dBm tone during the search (offset_tone) | at most 30 mV | 2.77 mV | typical only |
+| Offset after calibration with a -65 dBm tone during the search (offset_tone) | at most 30 mV | 2.79 mV | typical only |
 | Comparator offset sigma (comparator_sigma) | at most 4 mV | 3.04 mV (26 samples) | typical only |
 | Largest residual over 10,000 drawn offsets on the model (convergence) | at most 30 mV | 21.6 mV | 22.4 mV (ss_hot) |
 | The same with a -65 dBm tone of random phase (convergence_tone) | at most 30 mV | 23.9 mV | 23.9 mV (tt) |
@@ -115,12 +115,13 @@ The project adds rows of its own, which CI holds in the same way.
 | DAC settling within 1 mV after every code step (dac_settle) | at most 62.5 ns | 3.5 ns | 5.0 ns (ss_cold) |
 
 The LNA draws 2.45 mA at typical, 1.68 mA at ss_cold, 2.66 mA at ss_hot and 2.38 mA at ff_cold,
-because the bias holds the drops across its poly resistors, not the current. Four planted faults are
+because the bias holds the drops across its poly resistors, not the current. Five planted faults are
 caught: a cut start-up leg (startup), a DAC MSB of 31 fingers (dac_steps_low, while model_gain
-passes), a search that ignores an enable during a search (logic_bench) and a switch finger of the
-mixer on the wrong LO phase (LVS of signoff/mixer.toml). The same run printed 175 CPU seconds for
-one frontend run, 119 for one cal run and 270 for one poweron run at typical, since each DAC bit is
-now one device of 2^k fingers. The three drawn cells pass their own configurations (DRC in KLayout's
+passes), a search that ignores an enable during a search and one that holds q_on low in reset
+(both logic_bench), and a switch finger of the mixer on the wrong LO phase (LVS of
+signoff/mixer.toml). The same run printed 206 CPU seconds for one frontend run, 148 for one cal run
+and 280 for one poweron run at typical. These times move with the machine's load: two cal runs at typical
+outside CI, at commits c22b374 and 0266877, took 118 and 127 s. The three drawn cells pass their own configurations (DRC in KLayout's
 deck and Magic's full rules, LVS, extraction and one row each). The crossings of the operating
 ranges are in doc/crossings.md, the review's findings in doc/design_review.rst and the failures met
 on the way in doc/design_notes.md. `make core`, `make typ`, `make cal`, `make corners`, `make model`

@@ -22,7 +22,7 @@ over -40 to 105 C.
 
 The gate, source and drain coils of the LNA (Lg = 6.1 nH, Ls = 0.7 nH, Ld = 2.05 nH, each with a Q
 of 10 at 2.44 GHz) are outside the drawn core. Every figure below whose text names no other run
-comes from one run of `.ci/run` (`make test`) on a clean clone of commit 36522f2 on 22 December
+comes from one run of `.ci/run` (`make test`) on a clean clone of commit 88afd58 on 22 December
 2026. The LNA, LO buffer and mixer were simulated as their extracted layouts and the IF amplifier,
 bias, comparator and DAC as schematics. Figures marked "model" come from the real-number model,
 whose parameters that same run measured on the transistors at each corner.

@@ -78,13 +78,18 @@
                         code_i, code_q, cal_done, cmp_clk_i, cmp_clk_q, lna_on, q_on, iq_en));
     endtask
 
+    // Raise cal_en now and time the search from here
+    task automatic assert_enable;
+        cal_en = 1'b1;
+        enable_time = $realtime;
+        forget_strobes();
+    endtask
+
     // Raise cal_en a given time after a clk rising edge
     task automatic raise_enable(input real delay_ns);
         @(posedge clk);
         #(delay_ns);
-        cal_en = 1'b1;
-        enable_time = $realtime;
-        forget_strobes();
+        assert_enable();
     endtask
 
     // Drop cal_en for three clocks
@@ -106,8 +111,9 @@
     task automatic search_offset_iq(input real offset_i, input real offset_q, input real delay_ns, input string name,
                                     input bit verbose);
         drop_enable();
+        offset_mv = offset_i;
         offset_q_mv = offset_q;
-        start_search(offset_i, delay_ns);
+        raise_enable(delay_ns);
         expect_search(name, verbose);
     endtask
 
@@ -126,9 +132,7 @@
         check_idle("in reset");
         offset_mv = 23.4;
         #15 rst_n = 1'b1;
-        #20 cal_en = 1'b1;
-        enable_time = $realtime;
-        forget_strobes();
+        #20 assert_enable();
         expect_search("power-up", 1'b1);
         repeat (10) @(posedge clk);
         check(cal_done === 1'b1, "cal_done did not stay high");
@@ -198,7 +202,7 @@
     // search stops and a channel that is now off returns to mid-scale. The I code holds. Neither
     // comparator is clocked for the next 40 clocks.
     task automatic change_mode(input bit mode, input real delay_ns, input string name);
-        automatic logic [5:0] code_before = code_i;
+        automatic logic [5:0] code_before;
         automatic int   strobes_before;
         automatic int   done_before;
 
@@ -268,9 +272,7 @@
         offset_q_mv = offset_q;
         @(posedge clk);
         #4 iq_en = mode;
-        #(3.0 * CLOCK_PERIOD) cal_en = 1'b1;
-        enable_time = $realtime;
-        forget_strobes();
+        #(3.0 * CLOCK_PERIOD) assert_enable();
         expect_search(name, 1'b1);
         check(q_on === mode, $sformatf("%s: q_on %b after the search", name, q_on));
     endtask
@@ -307,8 +309,6 @@
     // CAL_EN pulses of R27 of the design review
     // Rising clk edges fall every CLOCK_PERIOD; a 10 ns pulse 3 ns after one spans none.
     task automatic enable_pulses;
-        automatic real elapsed;
-
         $display("CAL_EN pulses: 10 ns between two clk edges, two clk periods, and two periods low");
         pulse_enable(3.0, 10.0, 0, "10 ns pulse between clk edges");
         pulse_enable(CLOCK_PERIOD - 12.0, 10.0, 0, "10 ns pulse ending 2 ns before a clk edge");
@@ -321,9 +321,7 @@
         raise_enable(7.0);
         repeat (9) @(posedge clk);
         #5 cal_en = 1'b0;
-        #(2.0 * CLOCK_PERIOD) cal_en = 1'b1;
-        enable_time = $realtime;
-        forget_strobes();
+        #(2.0 * CLOCK_PERIOD) assert_enable();
         expect_search("restart after two periods low", 1'b1);
     endtask
 

@@ -91,7 +91,7 @@ typ: all
 
 # Run every corner of the short benches and the whole circuit, without mismatch
 corners: all
-	$(SIM) lna_noise lna_sp startup headroom frontend --samples 0 -j $(JOBS) --out build/corners
+	$(SIM) lna_noise lna_sp startup restart headroom frontend --samples 0 -j $(JOBS) --out build/corners
 
 # Run the block benches, the transistor chain and the real-number model at every corner
 model: all
@@ -99,7 +99,7 @@ model: all
 
 # Run the shortest bench of each block at the crossings of the ranges, outside the sign-off
 crossings: all
-	signoff sim benches/crossings.toml lna_noise lna_sp startup headroom comparator_offset \
+	signoff sim benches/crossings.toml lna_noise lna_sp startup restart headroom comparator_offset \
 	  lna_block lo_buffer_block mixer_block frontend -j $(JOBS) --out build/crossings
 
 # Run the offset search over the mismatch samples of the rows

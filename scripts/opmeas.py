@@ -97,9 +97,12 @@ def crossing(time, value, level, after=0.0):
 
 
 def supply_time(time, supply):
-    """First sample at which the supply has reached 90% of its last value."""
-    reached = np.nonzero(supply >= SUPPLY_LEVEL * supply[-1])[0]
-    return time[reached[0]]
+    """Sample at which the supply last rose through 90% of its last value, or the first one above it."""
+    above = supply >= SUPPLY_LEVEL * supply[-1]
+    rises = np.nonzero(~above[:-1] & above[1:])[0] + 1
+    if rises.size:
+        return time[rises[-1]]
+    return time[np.nonzero(above)[0][0]]
 
 
 def settle_time(time, value):

@@ -77,6 +77,23 @@ def startup_record(ramp=RAMP, start=BIAS_START, tau=TAU, current=20e-6, overshoo
     }
 
 
+def restart_record(fall=1e-6, off=2e-6, delay=0.3e-6, tau=TAU, floor=0.0, step=1e-9):
+    """Settled supply and bias, a power-down with 1 ns edges, then a first-order restart."""
+    time = np.arange(0, int(round(STOP / step)) + 1) * step
+    back = fall + off
+    supply = np.where((time > fall) & (time <= back), floor, VDD)
+    start = back + delay
+    elapsed = np.clip(time - start, 0, None)
+    output = np.where(time <= fall, 20e-6, 20e-6 * (1 - np.exp(-elapsed / tau)))
+    return {
+        "time": time,
+        "supply": supply,
+        "ib_dac": -output,
+        "pullup": -2e-9 * np.ones_like(time),
+        "injector": 3e-9 * np.ones_like(time),
+    }
+
+
 def headroom_lines(margins=None, nets=None, drop=(), extra=(), garble=None):
     """Operating points as the deck prints them, every margin 300 mV unless given."""
     margins = margins or {}
@@ -264,6 +281,45 @@ class Startup(unittest.TestCase):
         print("a missing supply voltage fails")
         path = write_table(os.path.join(self.folder, "startup.dat"), startup_record())
         self.assertEqual(run_main(["startup", "--data", path])[0], 2)
+
+
+class Restart(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="opmeas")
+
+    def measure(self, **kwargs):
+        path = write_table(os.path.join(self.folder, "startup.dat"), restart_record(**kwargs))
+        return opmeas.startup(path, VDD)
+
+    def test_counts_from_the_return(self):
+        print("a restart 0.3 us after the supply returns settles after 0.3 us + tau ln 50")
+        figures = self.measure()
+        expected = 0.3e-6 + TAU * math.log(50)
+        self.assertAlmostEqual(figures["start_us"], expected * 1e6, delta=0.003)
+        self.assertAlmostEqual(figures["ib_dac_ua"], 20.0, delta=1e-6)
+
+    def test_off_time_does_not_count(self):
+        print("the same restart after 5 us off gives the same figure")
+        short = self.measure()["start_us"]
+        long = self.measure(off=5e-6)["start_us"]
+        self.assertAlmostEqual(short, long, delta=0.003)
+
+    def test_factor_of_two(self):
+        print("twice the delay and time constant double the figure")
+        base = self.measure()["start_us"]
+        doubled = self.measure(delay=0.6e-6, tau=2 * TAU)["start_us"]
+        self.assertAlmostEqual(doubled / base, 2.0, delta=0.02)
+
+    def test_partial_dip_counts_from_the_start(self):
+        print("a supply that dips to 95% never fell through 90%, so the figure counts from the first sample")
+        figures = self.measure(floor=0.95 * VDD)
+        expected = 1e-6 + 2e-6 + 0.3e-6 + TAU * math.log(50)
+        self.assertAlmostEqual(figures["start_us"], expected * 1e6, delta=0.003)
+
+    def test_never_restarts(self):
+        print("a bias that never restarts gives the window after the return")
+        figures = self.measure(delay=STOP)
+        self.assertAlmostEqual(figures["start_us"], (STOP - 3e-6) * 1e6, delta=0.002)
 
 
 class Headroom(unittest.TestCase):

@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-N -1300 -500 -600 -500 {lab=vdd}
+N -1300 -500 -1160 -500 {lab=vdd}
+N -1160 -500 -600 -500 {lab=vdd}
 N -600 -500 -250 -500 {lab=vdd}
 N -250 -500 250 -500 {lab=vdd}
 N 250 -500 920 -500 {lab=vdd}
@@ -12,8 +13,8 @@ N 920 -500 1270 -500 {lab=vdd}
 N 1270 -500 1620 -500 {lab=vdd}
 N 1620 -500 1970 -500 {lab=vdd}
 N 1970 -500 2320 -500 {lab=vdd}
-N -1300 200 -900 200 {lab=vss}
-N -900 200 -600 200 {lab=vss}
+N -1300 200 -1160 200 {lab=vss}
+N -1160 200 -600 200 {lab=vss}
 N -600 200 -250 200 {lab=vss}
 N -250 200 250 200 {lab=vss}
 N -600 -500 -600 -410 {lab=vdd}
@@ -21,17 +22,25 @@ N -600 -380 -670 -380 {lab=vdd}
 N -600 -350 -600 -200 {lab=kick}
 N -600 -200 -600 -110 {lab=kick}
 N -600 -200 -860 -200 {lab=kick}
-N -600 -80 -670 -80 {lab=vss}
+N -600 -80 -540 -80 {lab=vss}
 N -600 -50 -600 200 {lab=vss}
 N -560 -380 -500 -380 {lab=gate_n}
-N -560 -80 -500 -80 {lab=gate_n}
 N -500 -380 -500 -230 {lab=gate_n}
-N -500 -230 -500 -80 {lab=gate_n}
 N -500 -230 -250 -230 {lab=gate_n}
 N -900 -230 -900 -280 {lab=gate_p}
 N -900 -200 -970 -200 {lab=vss}
-N -900 -170 -900 200 {lab=vss}
+N -900 -170 -900 -130 {lab=vss}
 N -250 -500 -250 -410 {lab=vdd}
+N -1160 -500 -1160 -410 {lab=vdd}
+N -1160 -380 -1110 -380 {lab=vdd}
+N -1240 -380 -1200 -380 {lab=gate_p}
+N -1160 -350 -1160 -140 {lab=sense}
+N -1160 -140 -1160 -110 {lab=sense}
+N -1160 -140 -1120 -140 {lab=sense}
+N -1120 -140 -1120 -80 {lab=sense}
+N -1120 -80 -640 -80 {lab=sense}
+N -1160 -80 -1230 -80 {lab=vss}
+N -1160 -50 -1160 200 {lab=vss}
 N -250 -380 -320 -380 {lab=vdd}
 N -250 -350 -250 -230 {lab=gate_n}
 N -250 -230 -250 -170 {lab=gate_n}
@@ -263,22 +272,22 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2390 -380 0 1 {name=l39 lab=vdd}
 T {two M4 units} 2300 -210 0 0 0.15 0.15 {}
-T {start-up: kick pulls gate_p low
-while gate_n sits at vss} -1100 -640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -580 -380 0 1 {name=M10 W=0.42 L=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {start-up: kick fires the injector until the
+core's PMOS side carries current} -1300 -640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -580 -380 0 1 {name=M10 W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -670 -380 0 0 {name=l43 lab=vdd}
-T {weak pull-up, well under 1 uA;
-off once gate_n is up} -880 -330 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -580 -80 0 1 {name=M11 W=40 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+T {weak pull-up, under 1 uA
+while the core runs} -540 -470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -620 -80 0 0 {name=M11 W=4 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -670 -80 0 0 {name=l47 lab=vss}
-T {M1 copy, holds kick at vss
-while the core runs} -880 -30 0 0 0.15 0.15 {}
+C {lab_pin.sym} -540 -80 0 1 {name=l47 lab=vss}
+T {two M22 units, half the core current,
+so kick falls before the core reaches 2 uA} -760 -30 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -880 -200 0 1 {name=M12 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -287,7 +296,25 @@ C {lab_pin.sym} -900 -280 1 0 {name=l48 lab=gate_p}
 C {lab_pin.sym} 150 -290 0 0 {name=l49 lab=gate_p}
 C {lab_pin.sym} -970 -200 0 0 {name=l51 lab=vss}
 T {injector, tens of uA
-while kick is high} -1100 -150 0 0 0.15 0.15 {}
+while kick is high} -1060 -270 0 0 0.15 0.15 {}
+C {lab_pin.sym} -900 -130 0 0 {name=l75 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -1180 -380 0 0 {name=M21 W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -1240 -380 0 0 {name=l76 lab=gate_p}
+C {lab_pin.sym} -1110 -380 0 1 {name=l77 lab=vdd}
+T {one M4 finger, a quarter of the core
+current; gate_p keeps no charge
+through a power-down, gate_n does} -1130 -470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1140 -80 0 1 {name=M22 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -1230 -80 0 0 {name=l78 lab=vss}
+T {small diode, so charge left on
+sense drains within 0.1 us} -1290 -20 0 0 0.15 0.15 {}
+C {lab_wire.sym} -800 -80 0 0 {name=lw6 lab=sense}
 C {lab_wire.sym} -250 -110 0 0 {name=lw1 lab=gate_n}
 C {lab_wire.sym} 250 -50 0 0 {name=lw2 lab=degen}
-C {lab_wire.sym} -860 -200 0 0 {name=lw3 lab=kick}
+C {lab_wire.sym} -700 -200 0 0 {name=lw3 lab=kick}

@@ -117,6 +117,36 @@ the bias PMOS devices use L = 2 and W = 32, which leaves 0.28 V of Vds at ss_col
 **The startup bench read its 90% time as zero.** Inside `.control`, `vdd` names the node vector, not
 the parameter. The bench now takes the supply's last value.
 
+**The bias restarted 1.6 us late after a short power-down at ss_cold.** Nothing discharges gate_n
+while the supply is off, and at -40 C the core's diode M1 bleeds it so slowly that 0.2 to 20 us off
+left 0.43 to 0.52 V on it, which the returning supply coupled up to about 0.58 V. The start-up leg
+read gate_n through M11, a copy of M1, so it took that charge for a running core and held kick low
+against the weak pull-up for about 1.3 us. The restart bench gave 1.76 us at ss_cold, and the
+powercycle bench, which raises CAL_EN 1 us after the return, left 109.6, 127.1 and 102.3 mV over its
+three samples, because the first decisions were taken on an unbiased chain. No earlier bench cycled
+the supply: the startup and poweron benches start with every node at zero and the cal runs from the
+operating point. The leg now reads the core's PMOS side. M21, one finger of M4, feeds a small diode
+(M22), and M11, two M22 units, holds kick low once it can sink more than the pull-up gives. gate_p
+follows the supply down and comes back with it, so a power-down leaves no current on that side, and
+the sense node holds too little charge to matter for more than about 0.1 us.
+
+Two versions were tried first, on the restart bench as a scratch edit of the netlist. A pull-down of
+four series 0.5/20 um NMOS with their gates at vdd, in place of the diode, needed no mirror, but its
+channels coupled the sense node up with the returning supply and took 0.2 us to discharge it, so the
+restart took 0.77 us at ss_hot. With the diode and M11 as one M22 unit and the pull-up M10 at
+L = 10 um, the restart took 0.50 us at ss_cold, where M10 gives 20 to 50 nA. M10 at L = 4 um with M11
+at two units gives 0.41 us there, and M10 still carries at most 0.77 uA while the core runs (ff,
+1.98 V, -40 C, high resistors), against the 3.6 uA that M11 can sink there. The sense branch draws a
+quarter of the core current, 1.8 to 2.6 uA at the four corners. The bias outputs moved by less
+than 0.01%.
+
+Over the four corners and the six crossings of benches/crossings.toml, the bias settles 0.09 to
+0.42 us after a ramp from zero and 0.23 to 0.45 us after a 2 us power-down. Off times of 0.2, 0.5,
+5, 20 and 100 us and a fall over 10 us, run at the four corners and at ss, -40 C, 1.62 V with low
+resistors, give at most 0.48 us (that crossing, 0.5 us off). After the power-down the powercycle bench leaves 1.39 to 7.25 mV over the three samples
+at ss_cold. The planted fault cut_startup_leg was re-cut for the new schematic and still leaves the
+core at zero current.
+
 ## Offset search and d_cosim
 
 **vlnggen ignores .sv file names.** It names the library after the first `.v` argument, so with

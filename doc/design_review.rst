@@ -193,6 +193,12 @@ were found by reading the plan for the model and the search's bench, before eith
        its last decision. The tone then moves the residual by less than 0.1 mV.
      - the row offset_tone (cal run at tt with the tone until CAL_DONE) and the search's testbench,
        which checks the mute at every strobe
+   * - R35
+     - A 2 us power-down at ss_cold left charge on gate_n that the start-up leg took for a running
+       core, and the search then left 102 to 127 mV.
+     - serious
+     - The leg reads the PMOS side, which keeps no charge.
+     - the rows restart_wait and offset_powercycle
 
 Cases from a second review of the plan
 --------------------------------------
@@ -223,8 +229,10 @@ Cases from a second review of the plan
        corners.
      - minor
      - The datasheet's wait is 1 us after the supply passes 90%, held by a row at every corner. The
-       slowest start-up over the corners and the crossings is 0.38 us (ss, -40 C, 1.62 V).
-     - the row startup_wait, and the poweron bench, which raises CAL_EN 1 us after supply good
+       slowest start-up over the corners and the crossings, from a ramp and after a power-down of
+       0.2 to 100 us, is 0.48 us (ss, -40 C, 1.62 V, low resistors).
+     - the rows startup_wait and restart_wait, and the poweron and powercycle benches, which raise
+       CAL_EN 1 us after supply good
 
 Review of the quadrature plan
 -----------------------------

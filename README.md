@@ -93,20 +93,24 @@ figure is a .noise estimate.
 | Offset after a power-up record (function_typ) | at most 30 mV | 2.69 mV | typical only | extracted core | met |
 | Model against transistors (model_gain) | at most 1 dB | 0.11 dB | 0.21 dB (ss_cold) | model and extracted core | met |
 | LNA stability, least mu to 30 GHz (lna_stability) | at least 1 | 1.003 | 1.002 (ss_hot) | extracted core | met |
-| Bias start-up (startup) | at most 5 us | 0.299 us | 0.470 us (ss_cold) | schematic | met |
+| Bias start-up (startup) | at most 5 us | 0.259 us | 0.421 us (ss_cold) | schematic | met |
 | Logic bench, reset test, routing of the search over two channels (logic_bench, logic_reset, logic_route) | 0 | 0, 0, 0 | | RTL, routed layout | met |
 | Setup and hold slack at the slow and fast corners (logic_setup, logic_hold) | at least 0 | 17.40 ns, 0.182 ns | | routed layout | met |
 | Noise figure stretch (nf_typ) | at most 3.5 dB | 2.78 dB | typical only | extracted core, .noise | met |
 | IIP3 stretch (iip3) | at least -15 dBm | -17.5 dBm | -20.0 dBm (ff_cold) | model | missed |
 
-The project adds rows of its own, which CI holds in the same way.
+The project adds rows of its own, which CI holds in the same way. The startup row above and the
+startup_wait, restart_wait and offset_powercycle rows below come from `signoff sim` of their benches
+at commit 52dcb9c, where the bias's start-up leg changed, and not from the CI run.
 
 | Row | Limit | Typical | Worst case |
 |---|---|---|---|
 | Least Vds - Vdsat, DAC at code 0 and 63 and over LO cycles (headroom) | at least 50 mV | 143 mV | 104 mV (ss_cold) |
 | The same at ff, 105 C, 1.62 V with low resistors (headroom_hot_low) | at least 50 mV | | 155 mV |
 | Half the DAC's span (dac_span) | at least 108 mV | 158.6 mV | 127.2 mV (ss_cold) |
-| Bias start-up against the 1 us wait before CAL_EN (startup_wait) | at most 1 us | 0.299 us | 0.470 us (ss_cold) |
+| Bias start-up against the 1 us wait before CAL_EN (startup_wait) | at most 1 us | 0.259 us | 0.421 us (ss_cold) |
+| Bias restart after a 2 us power-down, against the same wait (restart_wait) | at most 1 us | 0.251 us | 0.413 us (ss_cold) |
+| Offset after calibration, CAL_EN 1 us after a 2 us power-down (offset_powercycle) | at most 30 mV | | 7.25 mV (ss_cold, 3 samples) |
 | Offset after calibration with a -65 dBm tone during the search (offset_tone) | at most 30 mV | 2.79 mV | typical only |
 | Comparator offset sigma (comparator_sigma) | at most 4 mV | 3.04 mV (26 samples) | typical only |
 | Largest residual over 10,000 drawn offsets on the model (convergence) | at most 30 mV | 21.6 mV | 22.4 mV (ss_hot) |

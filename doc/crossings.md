@@ -9,7 +9,9 @@ passives set against the transistors at both temperatures. You can repeat the ru
 The table below comes from `make crossings` on commit 56a2ee7, run on 22 December 2026 with the LNA,
 LO buffer and mixer as folded extractions of their layouts and the other cells as schematics. Each
 block bench holds its own cell alone, extracted. The whole circuit (frontend) was run only at the
-two crossings with the smallest and the largest resistor drops.
+two crossings with the smallest and the largest resistor drops. The two bias rows come from
+`signoff sim benches/crossings.toml startup restart` on commit 52dcb9c, after the start-up leg was
+changed to read the core's PMOS side; no other cell changed there.
 
 | Crossing | Process | Supply | Temperature | R and C |
 |---|---|---|---|---|
@@ -25,7 +27,8 @@ two crossings with the smallest and the largest resistor drops.
 | LNA noise figure (dB) | at most 5.0 | 2.73 | 3.24 | 2.28 | 3.26 | 2.28 | 3.82 |
 | S11, 2.40 to 2.48 GHz (dB) | at most -8 | -11.36 | -12.31 | -12.64 | -12.97 | -12.13 | -11.02 |
 | Least mu, 0.1 to 30 GHz | at least 1 | 1.0025 | 1.0038 | 1.0045 | 1.0044 | 1.0020 | 1.0021 |
-| Bias start-up (us) | at most 1.0 | 0.470 | 0.237 | 0.405 | 0.278 | 0.284 | 0.305 |
+| Bias start-up from a ramp (us) | at most 1.0 | 0.421 | 0.292 | 0.378 | 0.332 | 0.089 | 0.327 |
+| Bias restart after 2 us off (us) | at most 1.0 | 0.413 | 0.297 | 0.454 | 0.355 | 0.344 | 0.231 |
 | Least Vds - Vdsat (mV) | at least 50 | 104.3 | 155.1 | 93.0 | 79.6 | 141.2 | 165.6 |
 | Comparator decision time (ns) | at most 20 | 0.79 | 0.53 | 0.79 | 0.73 | 0.39 | 0.53 |
 | Conversion gain, whole circuit (dB) | at least 30 | 37.8 | 33.0 | | | | |

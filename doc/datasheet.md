@@ -53,8 +53,12 @@ whose parameters that same run measured on the transistors at each corner.
 | LO running before the CAL_EN rising edge, and until CAL_DONE | 100 | | | ns |
 | RF input level during a search | | | -65 | dBm |
 
-The bias settles within 0.38 us of the supply reaching 90% at every corner and crossing that was
-run, which the 1 us wait covers. The search mutes the LNA from the CAL_EN edge to its last decision,
+The bias settles within 0.48 us of the supply reaching 90% at every corner and crossing that was
+run, from a ramp and after a power-down, which the 1 us wait covers. Apply the same wait after a
+power-down of any length. After 2 us off at ss, 1.62 V, -40 C, a search started 1 us after the
+supply's return left 1.4 to 7.2 mV over three mismatch samples. These figures come from the startup,
+restart and powercycle benches at commit 52dcb9c, with the restart swept over off times of 0.2 to
+100 us and a 10 us fall. The search mutes the LNA from the CAL_EN edge to its last decision,
 so a signal at the allowed level cannot move its result. The switching pair's offset differs between
 a static and a running LO, so keep the LO running through the whole search.
 
@@ -77,7 +81,7 @@ has them.
 | DAC span, half range at the IF output | 127 | 159 | 195 | mV | extracted core |
 | DAC step | 4.0 | 5.0 | 6.2 | mV | extracted core |
 | DAC settling within 1 mV after a code step | 3.0 | 3.5 | 5.0 | ns | schematic |
-| Bias start-up from a supply ramp | 0.23 | 0.30 | 0.47 | us | schematic |
+| Bias start-up, from a supply ramp or after a power-down | 0.09 | 0.26 | 0.48 | us | schematic, corners and crossings |
 | Comparator input offset sigma | | 3.04 | | mV | schematic, 26 samples |
 
 The bias holds the drops across its poly resistors, not the currents, so the LNA's drain current

@@ -56,7 +56,9 @@ The pictures are drawn from the GDS by scripts/layout_png.py (`make layout-plots
 Apply the supply, wait at least 1 us after it passes 90% before you raise CAL_EN, and run the LO at
 its specified level from at least 100 ns before CAL_EN rises until CAL_DONE. The RF input may carry
 up to -65 dBm during the search. CAL_DONE rises 27 or 28 clocks (844 to 875 ns at 32 MHz) after the
-CAL_EN edge. Each further CAL_EN rising edge clears CAL_DONE and searches again.
+CAL_EN edge. Each further CAL_EN rising edge clears CAL_DONE and searches again. The CAL_EN low time
+counts only while CLK runs, so if CLK is stopped during reset, raise CAL_EN no sooner than two CLK
+periods after CLK starts.
 
 | Port | Direction | Description |
 |---|---|---|

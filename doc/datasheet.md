@@ -138,7 +138,7 @@ itself and are checked by its testbench (`make sar`).
 | CAL_EN low time before a rising edge | 2 | | CLK periods |
 | CAL_EN rising edge to CAL_DONE low | 2 | 3 | CLK periods |
 | CAL_EN rising edge to CAL_DONE high, either mode | 27 | 28 | CLK periods |
-| RST_N release to CAL_EN rising edge | 0 | | ns |
+| RST_N release to CAL_EN rising edge, with CLK running during reset | 0 | | ns |
 | IQ_EN held after RST_N release | 3 | | CLK periods |
 | IQ_EN change to q_on | 2 | 3 | CLK periods |
 | IQ_EN change to CAL_DONE low | 2 | 3 | CLK periods |
@@ -147,6 +147,8 @@ itself and are checked by its testbench (`make sar`).
 A CAL_EN pulse that spans no rising CLK edge starts nothing (a 10 ns pulse, for example). Two CLK
 periods high or low always give the synchroniser one clean sample, even when the edge next to the
 change leaves its first flop metastable. A rising edge during a search restarts it.
+The CAL_EN low time counts only while CLK runs, so if CLK is stopped during reset, raise CAL_EN no
+sooner than two CLK periods after CLK starts.
 
 While RST_N is low, q_on follows the IQ_EN pin. From the third CLK edge after release it follows the
 synchronised pin, so a release with IQ_EN held still changes nothing. A change in the first three

@@ -73,8 +73,8 @@ periods after CLK starts.
 
 ## Results
 
-The figures below come from `.ci/run` (which runs `make test`) on a clean clone of commit 88afd58,
-run on 22 December 2026 with an empty HOME. It passed in 19 minutes of wall time on 8 cores, and
+The figures below come from `.ci/run` (which runs `make test`) on a clean clone of commit db182a0,
+run on 23 December 2026 with an empty HOME. It passed in 33 minutes of wall time on 8 cores, and
 `signoff run signoff/panif.toml` ended SIGNOFF PASS, with the stretch row iip3 printed as missed.
 The LNA, LO buffer and mixer are simulated as their extracted layouts and the other cells as
 schematics, so every figure of the receiver is marked "extracted core". signoff's own report says
@@ -88,11 +88,11 @@ figure is a .noise estimate.
 | LNA noise figure at 2.44 GHz (nf) | at most 5.0 dB | 2.78 dB | 3.79 dB (ss_hot) | extracted core, .noise | met |
 | S11, 2.40 to 2.48 GHz (s11) | at most -8 dB | -13.1 dB | -11.4 dB (ss_cold) | extracted core | met |
 | Conversion gain, RF pin to IF (conv_gain) | at least 30 dB | 38.0 dB | 37.8 dB (ss_cold) | extracted core | met |
-| IF offset after calibration (offset, offset_mc) | at most 30 mV | 1.02 to 14.98 mV (10 samples) | 14.98 mV (tt, sample 5) | extracted core | met |
-| IF offset before calibration (printed) | none | -17.2 to 21.2 mV (10 samples) | | extracted core | printed |
+| IF offset after calibration (offset, offset_mc) | at most 30 mV | 0.43 to 10.61 mV (10 samples) | 11.31 mV (ff_cold, sample 2) | extracted core | met |
+| IF offset before calibration (printed) | none | -19.3 to 44.2 mV (10 samples) | | extracted core | printed |
 | Calibration time (cal_time) | at most 1.5 us | 0.851 us | 0.851 us | extracted core | met |
 | Supply power (power) | at most 23 mW | 12.0 mW | typical only | extracted core | met |
-| Offset after a power-up record (function_typ) | at most 30 mV | 2.69 mV | typical only | extracted core | met |
+| Offset after a power-up record (function_typ) | at most 30 mV | 2.68 mV | typical only | extracted core | met |
 | Model against transistors (model_gain) | at most 1 dB | 0.11 dB | 0.21 dB (ss_cold) | model and extracted core | met |
 | LNA stability, least mu to 30 GHz (lna_stability) | at least 1 | 1.003 | 1.002 (ss_hot) | extracted core | met |
 | Bias start-up (startup) | at most 5 us | 0.259 us | 0.421 us (ss_cold) | schematic | met |
@@ -101,9 +101,7 @@ figure is a .noise estimate.
 | Noise figure stretch (nf_typ) | at most 3.5 dB | 2.78 dB | typical only | extracted core, .noise | met |
 | IIP3 stretch (iip3) | at least -15 dBm | -17.5 dBm | -20.0 dBm (ff_cold) | model | missed |
 
-The project adds rows of its own, which CI holds in the same way. The startup row above and the
-startup_wait, restart_wait and offset_powercycle rows below come from `signoff sim` of their benches
-at commit 52dcb9c, where the bias's start-up leg changed, and not from the CI run.
+The project adds rows of its own, which CI holds in the same way.
 
 | Row | Limit | Typical | Worst case |
 |---|---|---|---|
@@ -112,8 +110,8 @@ at commit 52dcb9c, where the bias's start-up leg changed, and not from the CI ru
 | Half the DAC's span (dac_span) | at least 108 mV | 158.6 mV | 127.2 mV (ss_cold) |
 | Bias start-up against the 1 us wait before CAL_EN (startup_wait) | at most 1 us | 0.259 us | 0.421 us (ss_cold) |
 | Bias restart after a 2 us power-down, against the same wait (restart_wait) | at most 1 us | 0.251 us | 0.413 us (ss_cold) |
-| Offset after calibration, CAL_EN 1 us after a 2 us power-down (offset_powercycle) | at most 30 mV | | 7.25 mV (ss_cold, 3 samples) |
-| Offset after calibration with a -65 dBm tone during the search (offset_tone) | at most 30 mV | 2.79 mV | typical only |
+| Offset after calibration, CAL_EN 1 us after a 2 us power-down (offset_powercycle) | at most 30 mV | ss_cold only | 7.25 mV (ss_cold, 3 samples) |
+| Offset after calibration with a -65 dBm tone during the search (offset_tone) | at most 30 mV | 2.72 mV | typical only |
 | Comparator offset sigma (comparator_sigma) | at most 4 mV | 3.04 mV (26 samples) | typical only |
 | Largest residual over 10,000 drawn offsets on the model (convergence) | at most 30 mV | 21.6 mV | 22.4 mV (ss_hot) |
 | The same with a -65 dBm tone of random phase (convergence_tone) | at most 30 mV | 23.9 mV | 23.9 mV (tt) |
@@ -125,9 +123,10 @@ because the bias holds the drops across its poly resistors, not the current. Fiv
 caught: a cut start-up leg (startup), a DAC MSB of 31 fingers (dac_steps_low, while model_gain
 passes), a search that ignores an enable during a search and one that holds q_on low in reset
 (both logic_bench), and a switch finger of the mixer on the wrong LO phase (LVS of
-signoff/mixer.toml). The same run printed 206 CPU seconds for one frontend run, 148 for one cal run
-and 280 for one poweron run at typical. These times move with the machine's load: two cal runs at typical
-outside CI, at commits c22b374 and 0266877, took 118 and 127 s. The three drawn cells pass their own configurations (DRC in KLayout's
+signoff/mixer.toml). The same run printed 284 CPU seconds for one frontend run, 186 for one cal run
+and 434 for one poweron run at typical, and its three powercycle runs at ss_cold took 561 to 572 s
+each (their cputime.txt). These times move with the machine's load: two cal runs at typical outside CI, at commits c22b374 and
+0266877, took 118 and 127 s. The three drawn cells pass their own configurations (DRC in KLayout's
 deck and Magic's full rules, LVS, extraction and one row each). The crossings of the operating
 ranges are in doc/crossings.md, the review's findings in doc/design_review.rst and the failures met
 on the way in doc/design_notes.md. `make core`, `make typ`, `make cal`, `make corners`, `make model`

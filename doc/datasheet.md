@@ -22,7 +22,7 @@ over -40 to 105 C.
 
 The gate, source and drain coils of the LNA (Lg = 6.1 nH, Ls = 0.7 nH, Ld = 2.05 nH, each with a Q
 of 10 at 2.44 GHz) are outside the drawn core. Every figure below whose text names no other run
-comes from one run of `.ci/run` (`make test`) on a clean clone of commit 88afd58 on 22 December
+comes from one run of `.ci/run` (`make test`) on a clean clone of commit db182a0 on 23 December
 2026. The LNA, LO buffer and mixer were simulated as their extracted layouts and the IF amplifier,
 bias, comparator and DAC as schematics. Figures marked "model" come from the real-number model,
 whose parameters that same run measured on the transistors at each corner.
@@ -73,8 +73,8 @@ has them.
 | LNA noise figure at 2.44 GHz | 1.94 | 2.78 | 3.79 | dB | extracted core, .noise estimate |
 | S11, 2.40 to 2.48 GHz | | -13.1 | -11.4 | dB | extracted core |
 | Conversion gain, RF pin to IF | 37.8 | 38.0 | 38.0 | dB | extracted core |
-| IF offset after calibration, magnitude | | | 15.0 | mV | extracted core, 19 mismatch runs |
-| IF offset before calibration, ten samples at tt | -17.2 | | 21.2 | mV | extracted core |
+| IF offset after calibration, magnitude | | | 11.3 | mV | extracted core, 19 mismatch runs |
+| IF offset before calibration, ten samples at tt | -19.3 | | 44.2 | mV | extracted core |
 | Calibration time, CAL_EN edge to CAL_DONE | | 0.851 | 0.851 | us | extracted core |
 | Supply power while receiving | | 12.0 | | mW | extracted core |
 | Input third-order intercept | -20.0 | -17.5 | -17.2 | dBm | model |

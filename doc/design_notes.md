@@ -145,7 +145,11 @@ Over the four corners and the six crossings of benches/crossings.toml, the bias 
 5, 20 and 100 us and a fall over 10 us, run at the four corners and at ss, -40 C, 1.62 V with low
 resistors, give at most 0.48 us (that crossing, 0.5 us off). After the power-down the powercycle bench leaves 1.39 to 7.25 mV over the three samples
 at ss_cold. The planted fault cut_startup_leg was re-cut for the new schematic and still leaves the
-core at zero current.
+core at zero current. The fixed-seed samples of the whole circuit moved, as they did with the
+compacted DAC, which is what a change in the order of the instances that the seeds are assigned to
+gives: in the clean-clone CI run at db182a0 the offset after calibration read 0.43 to 11.31 mV over
+the 19 samples (1.02 to 14.98 mV at 88afd58) and the raw offset at tt -19.3 to 44.2 mV. A run without
+mismatch was not repeated.
 
 ## Offset search and d_cosim
 
